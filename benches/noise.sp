@@ -1,0 +1,66 @@
+bedro noise: period jitter estimated from .noise of the threshold node, the charging copy and a comparator
+* ngspice has no periodic noise analysis, so each source is taken at its operating point at the
+* crossing and the three are added as independent voltages at the comparator input, the charging
+* copy's current read by a noiseless transresistance
+
+.include $ROOT/benches/comparator_fixture.sp
+hsense sense 0 vammeter 1meg
+
+.control
+set num_threads=1
+op
+let ichg = i(vammeter)
+let vthreshold = v(vth)
+alter vinn dc = vthreshold
+
+* trip point of the comparator, a failed measure keeps its old value
+dc vinp 0.2 0.4 0.1m
+let half = v(vdd)[0] / 2
+let trip = -1
+meas dc trip find v(inp) when v(out)=$&half rise=1
+alter vinp dc = trip
+
+noise v(vth) vinp dec 20 1 100meg
+noise v(sense) vinp dec 20 1 100meg
+noise v(out) vinp dec 20 1 100meg
+
+setplot op1
+let trip = dc1.trip
+
+* half period and timing capacitance at the nominal code
+let thalf = 15.26u
+let chalf = 4.55p
+
+* white current density of the charging copy, read at 100 kHz
+let frequencies = noise3.frequency
+let spectrum = noise3.onoise_spectrum
+let point = 0
+let index = 0
+while index < length(frequencies)
+  if frequencies[index] < 100e3
+    let point = index
+  end
+  let index = index + 1
+end
+let current_density = (spectrum[point] / 1meg)^2
+
+* comparator output noise referred to its input by the low-frequency gain
+let gain = noise5.onoise_spectrum[0] / noise5.inoise_spectrum[0]
+let comparator_noise = noise6.onoise_total / gain
+let vth_noise = noise2.onoise_total
+let ramp_noise = sqrt(current_density * thalf / 2) / chalf
+
+let total = sqrt(vth_noise^2 + ramp_noise^2 + comparator_noise^2)
+let slope = ichg / chalf
+let jitter = 100 * sqrt(2) * (total / slope) / (2 * thalf)
+if (trip > 0) & (ichg > 50n) & (ichg < 200n) & (gain > 10)
+  let vth_uv = 1e6 * vth_noise
+  let ramp_uv = 1e6 * ramp_noise
+  let comparator_uv = 1e6 * comparator_noise
+  echo "vth_noise_uv = $&vth_uv"
+  echo "ramp_noise_uv = $&ramp_uv"
+  echo "comparator_noise_uv = $&comparator_uv"
+  echo "jitter_pct = $&jitter"
+end
+.endc
+.end

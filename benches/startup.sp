@@ -1,0 +1,18 @@
+bedro startup: 100 us supply ramp from zero with en tied to the supply, first valid clock edge
+.param code=13 enabled=1 vstart=0 tramp=100u
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/bedro.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-5 trtol=1
+.save v(clk)
+.tran 50n 1.2m uic
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let clk = v(clk)
+wrdata startup.dat clk
+.endc
+.end

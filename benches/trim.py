@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Trim search on the whole circuit, then the drift with the best code held."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from meas import drift, osc  # noqa: E402
+from meas.waveform import MeasurementError  # noqa: E402
+
+DECK = "benches/osc.sp"
+NOMINAL_CODE = 13
+SEARCH_RUNS = 6
+
+
+class Options:
+    def __init__(self, file, stop, vdd):
+        self.file, self.stop, self.vdd = file, stop, vdd
+
+
+def corner_header(temp, vdd):
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        text = handle.read()
+    text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+    if temps != 1 or supplies != 1:
+        raise MeasurementError("the corner header has no single .temp and .param vdd line")
+    return text
+
+
+def bench_body(code):
+    with open(DECK) as handle:
+        lines = handle.read().splitlines()[1:]
+    body = "\n".join(lines).replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    body, codes = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", body)
+    stop = re.search(r"(?m)^\.tran \S+ (\S+)", body)
+    if codes != 1 or not stop:
+        raise MeasurementError(f"{DECK} has no single .param code line or no .tran line")
+    return body, float(stop.group(1).replace("u", "e-6"))
+
+
+def frequency(name, code, temp, vdd):
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    body, stop = bench_body(code)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(f"bedro trim point {name}: code {code}, {temp} C, {vdd} V\n")
+        handle.write(corner_header(temp, vdd))
+        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        handle.write(body + "\n")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if status.returncode:
+        raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
+    figures = dict(osc.measure(Options(os.path.join(folder, "osc.dat"), stop, vdd)))
+    return 1e3 * figures["freq_khz"], 1e-6 * figures["td_us"]
+
+
+def search(temp, vdd):
+    """Simulates codes from the prediction outward until the error changes sign; returns (code, Hz)."""
+    frequencies = {}
+    delay = None
+
+    def visit(code):
+        nonlocal delay
+        if code not in frequencies:
+            frequencies[code], measured_delay = frequency(f"code{code}_{temp}C_{vdd}V", code, temp, vdd)
+            delay = delay or measured_delay
+
+    visit(NOMINAL_CODE)
+    code = drift.predicted_code(1 / frequencies[NOMINAL_CODE], NOMINAL_CODE, delay)
+    for _ in range(SEARCH_RUNS):
+        visit(code)
+        error = drift.error_pct(frequencies[code])
+        neighbour = code + 1 if error > 0 else code - 1
+        if not 0 <= neighbour <= 31:
+            break
+        if neighbour in frequencies:
+            if drift.error_pct(frequencies[neighbour]) * error <= 0:
+                break
+        code = neighbour
+    else:
+        raise MeasurementError(f"no sign change of the error within {SEARCH_RUNS} runs")
+
+    errors = {code: drift.error_pct(value) for code, value in frequencies.items()}
+    best = drift.best_code(errors)
+    return best, frequencies[best]
+
+
+def main(mode):
+    vdd = 1.2
+
+    # search at 27 C, drift to 0 C and 70 C
+    if mode == "temperature":
+        code, reference = search(27, vdd)
+        others = [frequency(f"code{code}_{temp}C", code, temp, vdd)[0] for temp in (0, 70)]
+        print(f"error_pct = {drift.error_pct(reference):.4f}")
+        print(f"code = {code}")
+        print(f"drift_pct = {drift.largest_change_pct(reference, others):.4f}")
+
+    # search at the corner's temperature, drift to 1.08 V and 1.32 V
+    elif mode == "supply":
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        code, reference = search(temp, vdd)
+        others = [frequency(f"code{code}_{supply}V", code, temp, supply)[0] for supply in (1.08, 1.32)]
+        print(f"code = {code}")
+        print(f"drift_pct = {drift.largest_change_pct(reference, others):.4f}")
+    else:
+        raise MeasurementError(f"unknown mode {mode}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except (MeasurementError, KeyError, OSError) as error:
+        sys.stderr.write(f"trim search failed: {error}\n")
+        sys.exit(1)
