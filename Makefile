@@ -1,0 +1,43 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+CELLS := bedro_bias bedro_mirror bedro_comparator bedro_timing bedro_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists test clean
+
+all: netlists gmid
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME lacks .xschem
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+JOBS ?= $(shell nproc)
+
+.PHONY: gmid osc unit
+gmid:
+	$(MAKE) -f sizing/gmid.mk
+
+# main job: the whole circuit at the typical corner
+osc: netlists
+	signoff sim signoff/bedro.toml osc --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+test: netlists gmid unit
+	signoff run signoff/bedro.toml -j $(JOBS)
+
+# runs recorded in doc/design_review.rst, kept out of CI
+.PHONY: outside
+outside: netlists
+	signoff sim benches/outside_ci.toml mirrormc --corner tt
+	for corner in tt ss_cold ff_hot; do signoff sim benches/outside_ci.toml late --corner $$corner || exit 1; done

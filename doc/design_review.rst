@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it by reading and arithmetic. A second reading of the plan and
+the specification later added S1 and S2. Each finding below is kept with its failing case, its
+severity, the fix (or the reason for none) and the bench, test or run that covers it. A cover
+named "pending" is listed in ``signoff/pending`` and has not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply ramps with en high from time zero. Nothing resets the latch or the start-up logic, so
+       they take whatever state the ramp leaves.
+     - serious
+     - Internal reset rst_n = en and bias_ok, with bias_ok from a current detector in bedro_bias.
+       It forces q low, holds the latch inputs low and clears both timing capacitors.
+     - startup bench (en tied to the supply ramp, every corner). Outside CI, en raised after the
+       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 25.8, 29.9 and 23.2 us after en at tt, ss_cold and ff_hot. Logic testbench case with en high from time zero: pending.
+   * - R2
+     - A dead reference settles to leakage, and an oscillator that stops late matches its own last
+       periods, so rows with only a max pass on a printed zero.
+     - serious
+     - Every measurement in ``meas/`` fails and prints nothing on a missing, truncated or garbled
+       file, too few edges, or a clock that has stopped. The bias figure needs a final current of
+       50 % to 200 % of 100 nA and a flat tail. The start-up figure needs eight settled periods.
+     - ``tests/test_meas.py``: stopped oscillator, too few edges, truncated, garbled and
+       out-of-order files, dead reference, wrong sign, each of which must fail.
+   * - R3
+     - At tt the comparator delay is near 1.6 us, not 1.2 us, which moves the untrimmed frequency
+       and eats trim span.
+     - serious
+     - td budgeted at 1.6 us (at most 2 us). Cmin set from the measured td so that tt lands near
+       code 13.
+     - osc bench prints td_us at every corner (0.99, 1.24 and 0.86 us at tt, ss_cold and ff_hot).
+       trim bench prints the best code at every corner (13, 2 and 28). Model bench: pending.
+   * - R4
+     - The ithr and ichg copies at gm/ID near 8 and 2 to 4 um2 give a ratio sigma of 1.2 to 1.7 %.
+     - serious
+     - Copies of 180 um2 each, series stacks of 10 um devices, separate instances. The first cut
+       at W/L = 1.6 still gave 0.83 %, so the unit moved to W/L = 0.2 (``doc/failures``).
+     - frequency_sigma row (30 samples). Outside CI, 30 samples of bedro_mirror alone: sigma of
+       ichg/ithr 0.40 % at tt (``benches/mirror_match.sp``, schematic).
+   * - R5
+     - With M2's bulk at the substrate, R1 = 0.7 Mohm gives 77 nA, not 100 nA.
+     - serious
+     - M2's bulk at vss. In this kit 72 mV appear across R1, not 54 mV, so 540 kohm gave 133 nA
+       and R1 became 720 kohm (``doc/failures``).
+     - bias bench prints iref_na beside settle_us at every corner.
+   * - R6
+     - The ready edge was counted three ways.
+     - moderate
+     - Two synchroniser edges and four counted edges.
+     - Logic testbench: pending (bedro_ready is not built).
+   * - R7
+     - No spare trim code at ff_hot, because td does not scale with C.
+     - moderate
+     - Unit of 2 % of Cmin and nominal code 13 (with R3).
+     - trim bench codes at every corner. Model testbench span check: pending.
+   * - R8
+     - The CPU budget left out the start-up and mismatch runs.
+     - moderate
+     - Start-up runs end at 1.2 ms, other transients start near steady state.
+     - CPU time per bench in the README, from the CI log.
+   * - R9
+     - The jitter estimate left out the thermal noise of the copies.
+     - moderate
+     - Both copies in the noise estimate, 2 pF on vth.
+     - noise bench (stretch row).
+   * - R10
+     - A minimum-size NOR fed by the comparator's slow edge draws 55 to 165 nA, and with en low the
+       comparator outputs can rest mid-rail.
+     - moderate
+     - Long-channel NOR inputs, and pull-downs on both latch inputs during reset.
+     - current row. disabled_current row: supply current with en low, from a transient, at tt.
+   * - R11
+     - The charging copy has about 0.5 V of headroom behind the steering switch, not 0.8 V.
+     - minor
+     - None needed, the copy still saturates. The steering switch bulk sits on its source.
+     - osc and trim benches at ss_cold (1.08 V, 0 C).
+   * - R12
+     - The kit's clock-gate cells are dont_use in the flow.
+     - minor
+     - Latch and AND gate in the RTL.
+     - Flow script: pending.
+   * - S1
+     - Switches driven from both NOR outputs. With a slow reference, C2 passes vth during reset,
+       so qb falls, both steering switches conduct, C1 passes vth too, and r = s = 1 holds
+       q = qb = 0 after release.
+     - serious
+     - Every steering and discharge switch is driven from the buffered q and an inverter on it,
+       never from the second NOR output. With q low, C1 is discharged, r falls and q rises, so
+       the state cannot hold.
+     - osc bench at locked=1: whole circuit started with both capacitors above vth and both NOR
+       outputs low, row lockup_recovery at every corner.
+   * - S2
+     - The model would use one td(vdd, T) for every code, although a slower ramp delays the
+       comparator more (about 1.4 % of period between code 0 and code 13), and its row compares
+       only code 13.
+     - moderate
+     - The model's td is to depend on the trim code through comparator runs at each code's ramp
+       slope, and model_agreement is to print the worst error over codes 0, 13 and 31.
+     - Not built yet: pending with the model.
