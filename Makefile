@@ -5,9 +5,9 @@ CELLS := bedro_bias bedro_mirror bedro_comparator bedro_timing bedro_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test clean
+.PHONY: all netlists layout rules test clean
 
-all: netlists gmid
+all: netlists layout gmid
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,21 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# drawn cells, each from its own klayout script
+LAYOUTS := bedro_comparator bedro_mirror
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r $<
+	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
+
+rules: $(GDS)
+	python3 layout/rules.py $(GDS)
 
 clean:
 	rm -rf build

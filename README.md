@@ -44,7 +44,7 @@ adds capacitance to both timing capacitors alike.
 | bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = en and bias_ok, input pull-downs in reset, buffers for q, its inverse and clk |
 | bedro | SPICE | hand-written top level with 10 fF of estimated wire on every net between leaves |
 
-The schematics are typed out by short generators beside them (`xschem/*_gen.py`), and the Makefile
+The schematics were first typed out by a short script and are edited as the source since, and the Makefile
 netlists them with xschem. Every internal net of a leaf carries a 2 fF wire estimate.
 
 ## Results
@@ -146,7 +146,7 @@ within 5 % 25.8, 29.9 and 23.2 us after en at tt, ss_cold and ff_hot. Both come 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, the xschemrc and the generators of the two regular cells |
+| xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written top level bedro.spice with its estimated wire loads |
 | benches/ | ngspice decks, their shared fixtures, the trim search, the CPU-time script and the configuration of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
