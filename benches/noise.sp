@@ -6,6 +6,13 @@ bedro noise: period jitter estimated from .noise of the threshold node, the char
 .include $ROOT/benches/comparator_fixture.sp
 hsense sense 0 vammeter 1meg
 
+* timing cell at the nominal code with c1 charging, its capacitance read by ac at this corner
+xtiming vdd 0 timing_charge timing_vth vc1 vc2 vdd 0 vdd vdd 0 vdd vdd 0 bedro_timing
+vramp vc1 0 dc 0.15 ac 1
+cwcharge timing_charge 0 10f
+cwvc1 vc1 0 10f
+cwvc2 vc2 0 10f
+
 .control
 set num_threads=1
 op
@@ -24,12 +31,17 @@ noise v(vth) vinp dec 20 1 100meg
 noise v(sense) vinp dec 20 1 100meg
 noise v(out) vinp dec 20 1 100meg
 
+ac lin 1 10k 10k
+let capacitance = abs(imag(i(vramp))) / (2 * pi * 10k)
+set timing_capacitance = "$&capacitance"
+
 setplot op1
 let trip = dc1.trip
 
-* half period and timing capacitance at the nominal code
-let thalf = 15.26u
-let chalf = 4.55p
+* ramp time at this corner stands in for the half period, so td is left out and the jitter reads
+* a few percent high
+let chalf = $timing_capacitance
+let thalf = chalf * vthreshold / ichg
 
 * white current density of the charging copy, read at 100 kHz
 let frequencies = noise3.frequency
@@ -53,13 +65,17 @@ let ramp_noise = sqrt(current_density * thalf / 2) / chalf
 let total = sqrt(vth_noise^2 + ramp_noise^2 + comparator_noise^2)
 let slope = ichg / chalf
 let jitter = 100 * sqrt(2) * (total / slope) / (2 * thalf)
-if (trip > 0) & (ichg > 50n) & (ichg < 200n) & (gain > 10)
+if (trip > 0) & (ichg > 50n) & (ichg < 200n) & (gain > 10) & (chalf > 2p) & (chalf < 10p)
   let vth_uv = 1e6 * vth_noise
   let ramp_uv = 1e6 * ramp_noise
   let comparator_uv = 1e6 * comparator_noise
   echo "vth_noise_uv = $&vth_uv"
   echo "ramp_noise_uv = $&ramp_uv"
   echo "comparator_noise_uv = $&comparator_uv"
+  let chalf_pf = 1e12 * chalf
+  let thalf_us = 1e6 * thalf
+  echo "chalf_pf = $&chalf_pf"
+  echo "thalf_us = $&thalf_us"
   echo "jitter_pct = $&jitter"
 end
 .endc

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
@@ -14,6 +15,7 @@ from meas.waveform import MeasurementError  # noqa: E402
 DECK = "benches/osc.sp"
 NOMINAL_CODE = 13
 SEARCH_RUNS = 6
+SPAN_CODES = (0, 31)
 
 
 class Options:
@@ -60,7 +62,8 @@ def frequency(name, code, temp, vdd):
 
 
 def search(temp, vdd):
-    """Simulates codes from the prediction outward until the error changes sign; returns (code, Hz)."""
+    """Simulates codes from the prediction outward until the error changes sign; returns the best code
+    and every frequency simulated, by code."""
     frequencies = {}
     delay = None
 
@@ -87,7 +90,14 @@ def search(temp, vdd):
 
     errors = {code: drift.error_pct(value) for code, value in frequencies.items()}
     best = drift.best_code(errors)
-    return best, frequencies[best]
+    return best, frequencies
+
+
+def side_by_side(points):
+    """Runs independent (name, code, temp, vdd) points at once; returns their frequencies in order."""
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        results = list(pool.map(lambda point: frequency(*point), points))
+    return [hertz for hertz, _ in results]
 
 
 def main(mode):
@@ -95,17 +105,26 @@ def main(mode):
 
     # search at 27 C, drift to 0 C and 70 C
     if mode == "temperature":
-        code, reference = search(27, vdd)
-        others = [frequency(f"code{code}_{temp}C", code, temp, vdd)[0] for temp in (0, 70)]
+        code, searched = search(27, vdd)
+        reference, nominal = searched[code], searched[NOMINAL_CODE]
+        spans = [span for span in SPAN_CODES if span not in searched]
+        points = [(f"code{code}_{temp}C", code, temp, vdd) for temp in (0, 70)]
+        points += [(f"code{span}_27C_{vdd}V", span, 27, vdd) for span in spans]
+        cold, hot, *extra = side_by_side(points)
+        searched.update(zip(spans, extra))
+        fastest, slowest = (searched[span] for span in SPAN_CODES)
         print(f"error_pct = {drift.error_pct(reference):.4f}")
         print(f"code = {code}")
-        print(f"drift_pct = {drift.largest_change_pct(reference, others):.4f}")
+        print(f"drift_pct = {drift.largest_change_pct(reference, [cold, hot]):.4f}")
+        print(f"span_up_pct = {100 * (fastest / nominal - 1):.4f}")
+        print(f"span_down_pct = {100 * (1 - slowest / nominal):.4f}")
 
     # search at the corner's temperature, drift to 1.08 V and 1.32 V
     elif mode == "supply":
         temp = float(os.environ["SIGNOFF_TEMP"])
-        code, reference = search(temp, vdd)
-        others = [frequency(f"code{code}_{supply}V", code, temp, supply)[0] for supply in (1.08, 1.32)]
+        code, searched = search(temp, vdd)
+        reference = searched[code]
+        others = side_by_side([(f"code{code}_{supply}V", code, temp, supply) for supply in (1.08, 1.32)])
         print(f"code = {code}")
         print(f"drift_pct = {drift.largest_change_pct(reference, others):.4f}")
     else:
