@@ -52,7 +52,11 @@ test: netlists gmid unit
 	signoff run signoff/bedro.toml -j $(JOBS)
 
 # runs recorded in doc/design_review.rst, kept out of CI
-.PHONY: outside
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
+.PHONY: outside crossings
+crossings: netlists layout
+	signoff sim benches/crossings.toml bias gain offset mirrormc osc --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out runs/crossings
+
 outside: netlists
 	signoff sim benches/outside_ci.toml mirrormc --corner tt
 	for corner in tt ss_cold ff_hot; do signoff sim benches/outside_ci.toml late --corner $$corner || exit 1; done

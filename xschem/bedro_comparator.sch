@@ -116,27 +116,47 @@ C {lab_pin.sym} 980 -370 0 1 {name=l78 lab=out}
 C {lab_pin.sym} 940 -400 0 1 {name=l79 lab=n5}
 C {lab_pin.sym} 980 -400 0 1 {name=l80 lab=vdd}
 T {pmos mirror 1 to 1 at gm/id 17, l 10 um for va8} 600 -480 0 0 0.2 0.2 {}
-C {capa.sym} 600 -150 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} 600 -180 0 1 {name=l81 lab=tail}
-C {lab_pin.sym} 600 -120 0 1 {name=l82 lab=vss}
-C {capa.sym} 680 -150 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 680 -180 0 1 {name=l83 lab=n1}
-C {lab_pin.sym} 680 -120 0 1 {name=l84 lab=vss}
-C {capa.sym} 760 -150 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 760 -180 0 1 {name=l85 lab=n2}
-C {lab_pin.sym} 760 -120 0 1 {name=l86 lab=vss}
-C {capa.sym} 840 -150 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 840 -180 0 1 {name=l87 lab=n5}
-C {lab_pin.sym} 840 -120 0 1 {name=l88 lab=vss}
-C {capa.sym} 920 -150 0 0 {name=Cw5 m=1 value=2f}
-C {lab_pin.sym} 920 -180 0 1 {name=l89 lab=s3}
-C {lab_pin.sym} 920 -120 0 1 {name=l90 lab=vss}
-C {capa.sym} 1000 -150 0 0 {name=Cw6 m=1 value=2f}
-C {lab_pin.sym} 1000 -180 0 1 {name=l91 lab=s4}
-C {lab_pin.sym} 1000 -120 0 1 {name=l92 lab=vss}
-C {capa.sym} 1080 -150 0 0 {name=Cw7 m=1 value=2f}
-C {lab_pin.sym} 1080 -180 0 1 {name=l93 lab=s5}
-C {lab_pin.sym} 1080 -120 0 1 {name=l94 lab=vss}
-C {capa.sym} 1160 -150 0 0 {name=Cw8 m=1 value=2f}
-C {lab_pin.sym} 1160 -180 0 1 {name=l95 lab=s6}
-C {lab_pin.sym} 1160 -120 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -600 0 0 {name=DD1 l=4u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -630 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 1100 -570 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 1060 -600 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1100 -600 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=DD2 l=4u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 1220 -570 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1180 -600 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1220 -600 0 1 {name=l104 lab=vdd}
+T {tail mirror dummies at both ends of its row, its size, all on vdd, dropped by lvs as shorted} 1080 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -400 0 0 {name=DA1 l=10u w=0.83u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -430 0 1 {name=l105 lab=tail}
+C {lab_pin.sym} 1100 -370 0 1 {name=l106 lab=tail}
+C {lab_pin.sym} 1060 -400 0 1 {name=l107 lab=tail}
+C {lab_pin.sym} 1100 -400 0 1 {name=l108 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=DA2 l=10u w=0.83u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l109 lab=tail}
+C {lab_pin.sym} 1220 -370 0 1 {name=l110 lab=tail}
+C {lab_pin.sym} 1180 -400 0 1 {name=l111 lab=tail}
+C {lab_pin.sym} 1220 -400 0 1 {name=l112 lab=tail}
+T {input pair dummies at both ends of its common-centroid row, its size, all on tail like its well} 1080 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -400 0 0 {name=DC1 l=10u w=0.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -430 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1340 -370 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 1300 -400 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1340 -400 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -400 0 0 {name=DC2 l=10u w=0.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -430 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1460 -370 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 1420 -400 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 1460 -400 0 1 {name=l120 lab=vdd}
+T {pmos mirror dummies at both ends of its row, its size, all on vdd} 1320 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -200 0 0 {name=DB1 l=10u w=0.39u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1100 -170 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 1060 -200 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1100 -200 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=DB2 l=10u w=0.39u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 1220 -170 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 1180 -200 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1220 -200 0 1 {name=l128 lab=vss}
+T {nmos row dummies at both ends, one 10 um half of m3 to m6 each, all on vss} 1080 -280 0 0 0.2 0.2 {}

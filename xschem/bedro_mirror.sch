@@ -43,12 +43,6 @@ C {lab_pin.sym} -130 -470 0 1 {name=l21 lab=mpa1_2}
 C {lab_pin.sym} -130 -410 0 1 {name=l22 lab=ithr}
 C {lab_pin.sym} -170 -440 0 1 {name=l23 lab=vbp}
 C {lab_pin.sym} -130 -440 0 1 {name=l24 lab=vdd}
-C {capa.sym} -80 -560 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} -80 -590 0 1 {name=l25 lab=mpa1_1}
-C {lab_pin.sym} -80 -530 0 1 {name=l26 lab=vss}
-C {capa.sym} -80 -480 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} -80 -510 0 1 {name=l27 lab=mpa1_2}
-C {lab_pin.sym} -80 -450 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPB10 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l30 lab=mpb1_1}
@@ -64,12 +58,6 @@ C {lab_pin.sym} 20 -470 0 1 {name=l37 lab=mpb1_2}
 C {lab_pin.sym} 20 -410 0 1 {name=l38 lab=ichg}
 C {lab_pin.sym} -20 -440 0 1 {name=l39 lab=vbp}
 C {lab_pin.sym} 20 -440 0 1 {name=l40 lab=vdd}
-C {capa.sym} 70 -560 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 70 -590 0 1 {name=l41 lab=mpb1_1}
-C {lab_pin.sym} 70 -530 0 1 {name=l42 lab=vss}
-C {capa.sym} 70 -480 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 70 -510 0 1 {name=l43 lab=mpb1_2}
-C {lab_pin.sym} 70 -450 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -600 0 0 {name=MPB20 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -630 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 170 -570 0 1 {name=l46 lab=mpb2_1}
@@ -85,12 +73,6 @@ C {lab_pin.sym} 170 -470 0 1 {name=l53 lab=mpb2_2}
 C {lab_pin.sym} 170 -410 0 1 {name=l54 lab=ichg}
 C {lab_pin.sym} 130 -440 0 1 {name=l55 lab=vbp}
 C {lab_pin.sym} 170 -440 0 1 {name=l56 lab=vdd}
-C {capa.sym} 220 -560 0 0 {name=Cw5 m=1 value=2f}
-C {lab_pin.sym} 220 -590 0 1 {name=l57 lab=mpb2_1}
-C {lab_pin.sym} 220 -530 0 1 {name=l58 lab=vss}
-C {capa.sym} 220 -480 0 0 {name=Cw6 m=1 value=2f}
-C {lab_pin.sym} 220 -510 0 1 {name=l59 lab=mpb2_2}
-C {lab_pin.sym} 220 -450 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPA20 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 -570 0 1 {name=l62 lab=mpa2_1}
@@ -106,12 +88,6 @@ C {lab_pin.sym} 320 -470 0 1 {name=l69 lab=mpa2_2}
 C {lab_pin.sym} 320 -410 0 1 {name=l70 lab=ithr}
 C {lab_pin.sym} 280 -440 0 1 {name=l71 lab=vbp}
 C {lab_pin.sym} 320 -440 0 1 {name=l72 lab=vdd}
-C {capa.sym} 370 -560 0 0 {name=Cw7 m=1 value=2f}
-C {lab_pin.sym} 370 -590 0 1 {name=l73 lab=mpa2_1}
-C {lab_pin.sym} 370 -530 0 1 {name=l74 lab=vss}
-C {capa.sym} 370 -480 0 0 {name=Cw8 m=1 value=2f}
-C {lab_pin.sym} 370 -510 0 1 {name=l75 lab=mpa2_2}
-C {lab_pin.sym} 370 -450 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -600 0 0 {name=MPD20 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 -630 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 470 -570 0 1 {name=l78 lab=vdd}
@@ -127,8 +103,8 @@ C {lab_pin.sym} 470 -470 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 470 -410 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 430 -440 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 470 -440 0 1 {name=l88 lab=vdd}
-T {d: dummies, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
-T {comparator tail sinks: one reference nmos unit 4u/4u each, 50 na in weak inversion} -300 -200 0 0 0.2 0.2 {}
+T {d: dummy stacks closing the drawn row d a b b a d, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
+T {comparator tail sinks: one reference nmos unit 4u/4u each, 50 na in weak inversion, drawn as MND1 MN1 MN2 MND2 with the dummies at vss} -300 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=MND1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} -280 -70 0 1 {name=l90 lab=vss}
