@@ -48,14 +48,19 @@ osc: netlists
 unit:
 	python3 -m pytest -q tests
 
-test: netlists gmid unit
+# drawn blocks, then the whole oscillator on their extracted netlists, then on the schematics
+test: netlists layout gmid rules unit
+	signoff run signoff/bedro_comparator.toml -j $(JOBS)
+	signoff run signoff/bedro_mirror.toml -j $(JOBS)
 	signoff run signoff/bedro.toml -j $(JOBS)
+	signoff run signoff/bedro.toml -D drawn= -j $(JOBS) --out build/signoff/bedro_schematic
 
 # runs recorded in doc/design_review.rst, kept out of CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
 .PHONY: outside crossings
 crossings: netlists layout
-	signoff sim benches/crossings.toml bias gain offset mirrormc osc --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out runs/crossings
+	signoff sim benches/crossings.toml bias gain osc --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out runs/crossings
+	signoff sim benches/crossings.toml offset mirrormc --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out runs/crossings_mismatch
 
 outside: netlists
 	signoff sim benches/outside_ci.toml mirrormc --corner tt
