@@ -5,7 +5,7 @@ CELLS := bedro_bias bedro_mirror bedro_comparator bedro_timing bedro_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout rules test clean
+.PHONY: all netlists layout rules pictures test clean
 
 all: netlists layout gmid
 
@@ -31,6 +31,12 @@ build/gds/%.gds: layout/%.py
 
 rules: $(GDS)
 	python3 layout/rules.py $(GDS)
+
+# pictures of the drawn cells for the documents, committed
+pictures: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 WIDTH = 800
-MAX_HEIGHT = 1600
+MAX_HEIGHT = 900
 
 
 # klayout exits 0 on SystemExit with a message, so print it and exit with a code
