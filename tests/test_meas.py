@@ -1,10 +1,10 @@
 import os
-import tempfile
 import unittest
 
 from meas import bias, clock, current, osc, startup
 from meas.waveform import MeasurementError, read
 from tests import synthetic
+from tests.folder import Folder
 
 VDD = 1.2
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -13,17 +13,6 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 class Options:
     def __init__(self, file, stop, vdd=VDD):
         self.file, self.stop, self.vdd = file, stop, vdd
-
-
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def path(self, name):
-        return os.path.join(self.folder.name, name)
 
 
 def oscillator(period, duty, stop_at=None, delay=0.3e-6):

@@ -1,25 +1,16 @@
 import os
 import subprocess
 import sys
-import tempfile
 import unittest
 
 from tests import rules_layouts
+from tests.folder import Folder
 
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout", "rules.py")
 RULES = ["LU.b", "M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR"]
 
 
-class RulesTest(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def path(self, name):
-        return os.path.join(self.folder.name, name)
-
+class RulesTest(Folder):
     def run_rules(self, *paths):
         result = subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
         counts = {}
