@@ -4,7 +4,9 @@ bedro osc: whole circuit at the nominal trim code, started near steady oscillati
 .include $ROOT/benches/steady.ic
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-5 trtol=1
+* tolerances scaled to the nanoampere branches, because with the defaults (1 pA, 1 uV) a mismatch
+* sample stopped with 'timestep too small' at a latch flip
+.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(clk) v(div) v(xdut.vc1) v(xdut.vth) i(vsupply)
 .tran 20n 150u
 

@@ -3,7 +3,9 @@ bedro startup: 100 us supply ramp from zero with en tied to the supply, first va
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-5 trtol=1
+* tolerances scaled to the nanoampere branches, because with the defaults (1 pA, 1 uV) a mismatch
+* sample stopped with 'timestep too small' at a latch flip
+.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(clk)
 .tran 50n 1.2m uic
 

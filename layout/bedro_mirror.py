@@ -99,33 +99,59 @@ for y in (-2.5, 5 * PITCH + 4.5):
     place("ntap1", {"w": "1u", "l": "33u"}, 32.0, y, 1)
     via1(VDD_X, y + 0.5)
 
-# nmos sinks: dummy, ibias1, ibias2, dummy, gates below and sources up to the tie
-BOTTOM = -10.4
-NMOS_Y = -9.0
+# nmos sinks in three rows: dummy, stack of three, drains facing across the gap, mirrored stack, dummy
+# the sinks swap sides from row to row, so each has one stack in every row
+UNIT = 4.38
+ROW_PITCH = 5.4
+LEFT_X = -3.15
+GAP = 2.4
 TIE_Y = -4.4
-SINKS = [("dummy", 3.0), ("ibias1", 10.0), ("ibias2", 17.0), ("dummy", 24.0)]
+SINK_ROWS = [("ibias1", "ibias2"), ("ibias2", "ibias1"), ("ibias1", "ibias2")]
+ROW_Y = [-9.0 - index * ROW_PITCH for index in range(len(SINK_ROWS))]
+BOTTOM_TIE_Y = ROW_Y[-1] - 2.3
+BOTTOM = BOTTOM_TIE_Y - 1.4
 
-for net, x in SINKS:
-    place("nmos", {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}, x, NMOS_Y)
-    gate_head(x + 0.34, NMOS_Y - 0.18, 4.0, -1)
-    box(METAL1, x + 0.07, NMOS_Y + 3.9, x + 0.23, TIE_Y + 0.5)
+DRAIN_LEFT = LEFT_X + 3 * UNIT + 4.45
+RIGHT_X = LEFT_X + 3 * UNIT + 4.68 + GAP
+DRAIN_RIGHT = RIGHT_X + 0.07
+BUS_X = {"ibias1": DRAIN_LEFT + 0.73, "vbn": DRAIN_LEFT + 1.43, "ibias2": DRAIN_LEFT + 2.13}
+DUMMY_X = [LEFT_X, RIGHT_X + 3 * UNIT]
+VSS_STRIPS = [LEFT_X + 0.07, LEFT_X + UNIT + 0.07, RIGHT_X + 3 * UNIT + 0.07, RIGHT_X + 4 * UNIT + 0.07]
+NMOS = {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}
 
-    if net == "dummy":
-        box(METAL1, x + 0.07, NMOS_Y - 0.6, x + 4.61, NMOS_Y - 0.34)
+for (left, right), y in zip(SINK_ROWS, ROW_Y):
+    for index in range(1, 4):
+        place("nmos", NMOS, LEFT_X + index * UNIT, y)
+        gate_head(LEFT_X + index * UNIT + 0.34, y - 0.18, 4.0, -1)
+    for index in range(3):
+        place("nmos", NMOS, RIGHT_X + index * UNIT, y)
+        gate_head(RIGHT_X + index * UNIT + 0.34, y - 0.18, 4.0, -1)
+    box(METAL1, LEFT_X + UNIT + 1.84, y - 0.6, RIGHT_X + 2 * UNIT + 2.84, y - 0.34)
+    via1(BUS_X["vbn"], y - 0.47)
+
+    # dummies share the source diffusion, gate tied to both strips
+    for x in DUMMY_X:
+        place("nmos", NMOS, x, y)
+        gate_head(x + 0.34, y - 0.18, 4.0, -1)
+        box(METAL1, x + 0.07, y - 0.6, x + 4.61, y - 0.34)
         for strip in (0.07, 4.45):
-            box(METAL1, x + strip, NMOS_Y - 0.45, x + strip + 0.16, NMOS_Y + 0.1)
-        continue
+            box(METAL1, x + strip, y - 0.45, x + strip + 0.16, y + 0.1)
+    box(METAL1, VSS_X - 0.15, y + 1.8, VSS_X + 0.15, y + 2.2)
+    via1(VSS_X, y + 2.0)
 
-    box(METAL1, x + 4.36, NMOS_Y + 1.7, x + 4.7, NMOS_Y + 2.3)
-    via1(x + 4.53, NMOS_Y + 2.0)
-    box(METAL2, x + 4.33, BOTTOM, x + 4.73, NMOS_Y + 2.2)
-    port(net, 2, x + 4.33, BOTTOM, x + 4.73, BOTTOM + 0.4)
+    # drain stubs to the buses in the gap, the crossing pair on two heights
+    box(METAL1, DRAIN_LEFT, y + 0.8, BUS_X[left] + 0.15, y + 1.1)
+    via1(BUS_X[left], y + 0.95)
+    box(METAL1, min(BUS_X[right] - 0.15, DRAIN_RIGHT), y + 2.9, DRAIN_RIGHT + 0.16, y + 3.2)
+    via1(BUS_X[right], y + 3.05)
 
-box(METAL1, 10.34, NMOS_Y - 0.6, 21.34, NMOS_Y - 0.34)
+# source strips run on as vss ladders from tie to tie
+for x in VSS_STRIPS:
+    box(METAL1, x, BOTTOM_TIE_Y + 0.5, x + 0.16, TIE_Y + 0.5)
 
-# substrate ties between the sinks and the n-well, and above the copies
+# substrate ties between the sinks and the n-well, below the sinks and above the copies
 TOP_TIE_Y = 5 * PITCH + 7.0
-for y in (TIE_Y, TOP_TIE_Y):
+for y in (BOTTOM_TIE_Y, TIE_Y, TOP_TIE_Y):
     place("ptap1", {"w": "38.6u", "l": "1u"}, -3.6, y)
     via1(VSS_X, y + 0.5)
 
@@ -135,6 +161,9 @@ box(METAL2, VBP_X - 0.2, PITCH + 3.27, VBP_X + 0.2, 4 * PITCH + 3.67)
 box(METAL2, VSS_X - 0.2, BOTTOM, VSS_X + 0.2, TOP_TIE_Y + 0.8)
 for x in (ITHR_X, ICHG_X):
     box(METAL2, x - 0.2, BOTTOM, x + 0.2, 4 * PITCH + 1.7)
+for net in ("ibias1", "ibias2"):
+    box(METAL2, BUS_X[net] - 0.15, BOTTOM, BUS_X[net] + 0.15, ROW_Y[0] + 3.2)
+box(METAL2, BUS_X["vbn"] - 0.15, ROW_Y[-1] - 0.62, BUS_X["vbn"] + 0.15, ROW_Y[0] - 0.32)
 
 # vss shield between the output buses against ithr-ichg coupling
 box(METAL2, SHIELD_X - 0.2, BOTTOM, SHIELD_X + 0.2, 4 * PITCH + 1.9)
@@ -144,7 +173,9 @@ via1(SHIELD_X, TIE_Y + 0.5)
 port("vdd", 2, VDD_X - 0.25, 5 * PITCH + 4.8, VDD_X + 0.25, 5 * PITCH + 5.3)
 port("vss", 2, VSS_X - 0.2, BOTTOM, VSS_X + 0.2, BOTTOM + 0.4)
 port("vbp", 2, VBP_X - 0.2, 4 * PITCH + 3.27, VBP_X + 0.2, 4 * PITCH + 3.67)
-port("vbn", 1, 15.0, NMOS_Y - 0.6, 16.0, NMOS_Y - 0.34)
+port("vbn", 1, 6.0, ROW_Y[-1] - 0.6, 7.0, ROW_Y[-1] - 0.34)
+port("ibias1", 2, BUS_X["ibias1"] - 0.15, BOTTOM, BUS_X["ibias1"] + 0.15, BOTTOM + 0.4)
+port("ibias2", 2, BUS_X["ibias2"] - 0.15, BOTTOM, BUS_X["ibias2"] + 0.15, BOTTOM + 0.4)
 port("ithr", 2, ITHR_X - 0.2, BOTTOM, ITHR_X + 0.2, BOTTOM + 0.4)
 port("ichg", 2, ICHG_X - 0.2, BOTTOM, ICHG_X + 0.2, BOTTOM + 0.4)
 

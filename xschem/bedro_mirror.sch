@@ -104,24 +104,125 @@ C {lab_pin.sym} 470 -410 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 430 -440 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 470 -440 0 1 {name=l88 lab=vdd}
 T {d: dummy stacks closing the drawn row d a b b a d, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
-T {comparator tail sinks: one reference nmos unit 4u/4u each, 50 na in weak inversion, drawn as MND1 MN1 MN2 MND2 with the dummies at vss} -300 -200 0 0 0.2 0.2 {}
+T {comparator tail sinks: the 4u/4u unit of the vbn diode as three in series, three such stacks in parallel, w/l 1 and 144 um2 a sink. The diode sits at vds 0.07 to 0.14 V and the sink drain at 0.6 to 1.0 V, so one 4u/4u drew 69.5 / 78.6 / 67.4 na instead of 50 (tt 27 C / ff 70 C / ss 0 C, drain 0.63 V) from dibl. The stack gives 53.0 / 61.7 / 50.3 na} -300 -260 0 0 0.2 0.2 {}
+T {drawn in three rows, dummies at both ends, sink stacks mirrored about the drains: MND1 MN1A | MN2A MND4, MND2 MN2B | MN1B MND5, MND3 MN1C | MN2C MND6} -300 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=MND1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} -280 -70 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} -320 -100 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -280 -100 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 -100 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 -130 0 1 {name=l93 lab=ibias1}
-C {lab_pin.sym} -130 -70 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} -170 -100 0 1 {name=l95 lab=vbn}
-C {lab_pin.sym} -130 -100 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l97 lab=ibias2}
-C {lab_pin.sym} 20 -70 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} -20 -100 0 1 {name=l99 lab=vbn}
-C {lab_pin.sym} 20 -100 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -100 0 0 {name=MND2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -130 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 170 -70 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 130 -100 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 170 -100 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MND2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -50 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} -280 10 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} -320 -20 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} -280 -20 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=MND3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 30 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} -280 90 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} -320 60 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} -280 60 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 -100 0 0 {name=MN1A2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 -130 0 1 {name=l101 lab=ibias1}
+C {lab_pin.sym} -130 -70 0 1 {name=l102 lab=mn1a_2}
+C {lab_pin.sym} -170 -100 0 1 {name=l103 lab=vbn}
+C {lab_pin.sym} -130 -100 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 -20 0 0 {name=MN1A1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 -50 0 1 {name=l105 lab=mn1a_2}
+C {lab_pin.sym} -130 10 0 1 {name=l106 lab=mn1a_1}
+C {lab_pin.sym} -170 -20 0 1 {name=l107 lab=vbn}
+C {lab_pin.sym} -130 -20 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 60 0 0 {name=MN1A0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 30 0 1 {name=l109 lab=mn1a_1}
+C {lab_pin.sym} -130 90 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} -170 60 0 1 {name=l111 lab=vbn}
+C {lab_pin.sym} -130 60 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1B2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l113 lab=ibias1}
+C {lab_pin.sym} 20 -70 0 1 {name=l114 lab=mn1b_2}
+C {lab_pin.sym} -20 -100 0 1 {name=l115 lab=vbn}
+C {lab_pin.sym} 20 -100 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=MN1B1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 1 {name=l117 lab=mn1b_2}
+C {lab_pin.sym} 20 10 0 1 {name=l118 lab=mn1b_1}
+C {lab_pin.sym} -20 -20 0 1 {name=l119 lab=vbn}
+C {lab_pin.sym} 20 -20 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1B0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l121 lab=mn1b_1}
+C {lab_pin.sym} 20 90 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} -20 60 0 1 {name=l123 lab=vbn}
+C {lab_pin.sym} 20 60 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -100 0 0 {name=MN1C2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -130 0 1 {name=l125 lab=ibias1}
+C {lab_pin.sym} 170 -70 0 1 {name=l126 lab=mn1c_2}
+C {lab_pin.sym} 130 -100 0 1 {name=l127 lab=vbn}
+C {lab_pin.sym} 170 -100 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -20 0 0 {name=MN1C1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -50 0 1 {name=l129 lab=mn1c_2}
+C {lab_pin.sym} 170 10 0 1 {name=l130 lab=mn1c_1}
+C {lab_pin.sym} 130 -20 0 1 {name=l131 lab=vbn}
+C {lab_pin.sym} 170 -20 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=MN1C0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 30 0 1 {name=l133 lab=mn1c_1}
+C {lab_pin.sym} 170 90 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 130 60 0 1 {name=l135 lab=vbn}
+C {lab_pin.sym} 170 60 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MN2A2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l137 lab=ibias2}
+C {lab_pin.sym} 320 -70 0 1 {name=l138 lab=mn2a_2}
+C {lab_pin.sym} 280 -100 0 1 {name=l139 lab=vbn}
+C {lab_pin.sym} 320 -100 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 0 {name=MN2A1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -50 0 1 {name=l141 lab=mn2a_2}
+C {lab_pin.sym} 320 10 0 1 {name=l142 lab=mn2a_1}
+C {lab_pin.sym} 280 -20 0 1 {name=l143 lab=vbn}
+C {lab_pin.sym} 320 -20 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MN2A0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l145 lab=mn2a_1}
+C {lab_pin.sym} 320 90 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 280 60 0 1 {name=l147 lab=vbn}
+C {lab_pin.sym} 320 60 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=MN2B2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -130 0 1 {name=l149 lab=ibias2}
+C {lab_pin.sym} 470 -70 0 1 {name=l150 lab=mn2b_2}
+C {lab_pin.sym} 430 -100 0 1 {name=l151 lab=vbn}
+C {lab_pin.sym} 470 -100 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -20 0 0 {name=MN2B1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -50 0 1 {name=l153 lab=mn2b_2}
+C {lab_pin.sym} 470 10 0 1 {name=l154 lab=mn2b_1}
+C {lab_pin.sym} 430 -20 0 1 {name=l155 lab=vbn}
+C {lab_pin.sym} 470 -20 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 0 {name=MN2B0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 30 0 1 {name=l157 lab=mn2b_1}
+C {lab_pin.sym} 470 90 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 430 60 0 1 {name=l159 lab=vbn}
+C {lab_pin.sym} 470 60 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MN2C2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l161 lab=ibias2}
+C {lab_pin.sym} 620 -70 0 1 {name=l162 lab=mn2c_2}
+C {lab_pin.sym} 580 -100 0 1 {name=l163 lab=vbn}
+C {lab_pin.sym} 620 -100 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=MN2C1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -50 0 1 {name=l165 lab=mn2c_2}
+C {lab_pin.sym} 620 10 0 1 {name=l166 lab=mn2c_1}
+C {lab_pin.sym} 580 -20 0 1 {name=l167 lab=vbn}
+C {lab_pin.sym} 620 -20 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN2C0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l169 lab=mn2c_1}
+C {lab_pin.sym} 620 90 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 580 60 0 1 {name=l171 lab=vbn}
+C {lab_pin.sym} 620 60 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -100 0 0 {name=MND4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 -130 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 770 -70 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 730 -100 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 770 -100 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -20 0 0 {name=MND5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 -50 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 770 10 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 730 -20 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 770 -20 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 60 0 0 {name=MND6 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 30 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 770 90 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 730 60 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 770 60 0 1 {name=l184 lab=vss}
