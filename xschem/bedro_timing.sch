@@ -84,9 +84,9 @@ C {lab_pin.sym} 320 -350 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 280 -380 0 1 {name=l43 lab=rstb}
 C {lab_pin.sym} 320 -380 0 1 {name=l44 lab=vss}
 T {c2 also cleared in reset} 320 -340 0 0 0.2 0.2 {}
-T {cmin about 3.6 pf a side, unit 2 % of cmin, bit k adds 2^k units} -300 -260 0 0 0.2 0.2 {}
+T {cmin about 3.6 pf a side, set from the measured td so that tt lands on code 13, unit 2 % of cmin, bit k adds 2^k units} -300 -260 0 0 0.2 0.2 {}
 T {off leakage of the lv nmos grows with w and, through its halo, with l: at ff and 70 C a 2u/0.13u switch leaks 0.95 na and a 1u/10u one 1.2 na, a 0.3u/0.13u one 0.14 na, so every switch on a ramp is 0.3u/0.13u} -300 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=C1 model=cap_cmim w=49.7e-6 l=49.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=C1 model=cap_cmim w=49.3e-6 l=49.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 1 {name=l45 lab=vc1}
 C {lab_pin.sym} -300 -170 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -150 -200 0 0 {name=CT10 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 530 -110 0 1 {name=l84 lab=vss}
 C {capa.sym} 560 -170 0 0 {name=Cw10 m=1 value=2f}
 C {lab_pin.sym} 560 -200 0 1 {name=l85 lab=t1b4}
 C {lab_pin.sym} 560 -140 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=C2 model=cap_cmim w=49.7e-6 l=49.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=C2 model=cap_cmim w=49.3e-6 l=49.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -30 0 1 {name=l87 lab=vc2}
 C {lab_pin.sym} -300 30 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -150 0 0 0 {name=CT20 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
