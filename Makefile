@@ -63,10 +63,16 @@ test: netlists layout gmid rules unit
 
 # runs recorded in doc/design_review.rst, kept out of CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs
-.PHONY: outside crossings
+.PHONY: outside crossings mismatch200
 crossings: netlists layout
-	signoff sim benches/crossings.toml bias gain osc --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out runs/crossings
-	signoff sim benches/crossings.toml offset mirrormc --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out runs/crossings_mismatch
+	signoff sim benches/crossings.toml bias gain osc --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out runs/crossings; \
+	status=$$?; \
+	signoff sim benches/crossings.toml offset mirrormc --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out runs/crossings_mismatch \
+	&& exit $$status
+
+# 200 fixed-seed samples of the whole circuit at tt
+mismatch200: netlists layout
+	signoff sim signoff/bedro.toml mismatch --corner tt --samples 200 -j $(JOBS) --out runs/mismatch200
 
 outside: netlists
 	signoff sim benches/outside_ci.toml mirrormc --corner tt

@@ -38,14 +38,36 @@ adds capacitance to both timing capacitors alike.
 | Cell | View | Contents |
 |---|---|---|
 | bedro_bias | xschem | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss) and R1 = 720 kohm of rppd, a start-up branch released by a copy of the reference, the bias_ok detector and the enable switches |
-| bedro_mirror | xschem | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, and the two NMOS sinks for the comparators' tails |
-| bedro_comparator | xschem | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
+| bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, and the two NMOS sinks for the comparators' tails, each three stacks of three unit devices |
+| bedro_comparator | xschem, drawn | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
 | bedro_timing | xschem | R2 (3 Mohm of rppd) with 2 pF on vth, C1 and C2 of cap_cmim with their binary trim, steering and discharge switches |
 | bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = en and bias_ok, input pull-downs in reset, buffers for q, its inverse and clk |
 | bedro | SPICE | hand-written top level with 10 fF of estimated wire on every net between leaves |
 
-The schematics were first typed out by a short script and are edited as the source since, and the Makefile
-netlists them with xschem. Every internal net of a leaf carries a 2 fF wire estimate.
+The schematics were first typed out by a short script and are edited as the source since then. The
+Makefile netlists them with xschem. Every internal net of a schematic-only leaf carries a 2 fF wire
+estimate. The drawn cells carry none, because their extracted netlists replace the schematics in
+every simulation of `signoff/bedro.toml`.
+
+## Layout
+
+bedro_comparator and bedro_mirror are drawn by one short KLayout script each
+(`layout/bedro_comparator.py`, `layout/bedro_mirror.py`), which places the kit's PCells one at a
+time and types the wiring as rectangles and vias. `make layout` writes the GDS into `build/gds/`.
+
+| Cell | Size | Rows |
+|---|---|---|
+| bedro_comparator | 13.68 um x 45.83 um | input pair D M1a M2a M2b M1b D in an N-well on tail, NMOS row D M5a M3a M4a M6a M6b M4b M3b M5b D, PMOS rows D M7a M8a M8b M7b D and D M10a M9a M9b M10b D in the vdd well |
+| bedro_mirror | 38.66 um x 54.03 um | copies d a b b a d (a is ithr, b is ichg, d a dummy stack), each a stack of three 3u/10u, and three rows of sink stacks with ibias1 and ibias2 facing across a gap |
+
+Each drawn cell has a configuration of its own, `signoff/bedro_comparator.toml` and
+`signoff/bedro_mirror.toml`, which runs the kit's KLayout DRC, LVS, extraction and one row on the
+block alone: the open-loop gain of the comparator with a 50 nA bias (`benches/comparator_alone.sp`)
+and the sigma of ichg/ithr over 30 samples (`benches/mirror_match.sp`). `make rules` measures two of
+the kit's rules on both GDS files with the project's own script, `layout/rules.py`: LU.b (every part
+of an N+ area outside an N-well within 20 um of a substrate tie) and the wide-metal spacing of Metal1
+to Metal5 and TopMetal2. `make pictures` writes `doc/bedro_comparator.png` and
+`doc/bedro_mirror.png`.
 
 ## Results
 
@@ -108,10 +130,23 @@ everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make osc` | main job: builds the netlists and runs the whole circuit at the typical corner (`signoff sim signoff/bedro.toml osc --corner tt`) |
-| `make test` | builds everything, runs the unit tests and then `signoff run signoff/bedro.toml`, whole |
+| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml` and `signoff/bedro.toml`, and `signoff/bedro.toml` once more with `-D drawn=` on the schematics |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets: `make gmid` (gm/ID and
-Early-voltage curves), `make unit` (unit tests only).
+Early-voltage curves), `make unit` (unit tests only), `make layout` and `make rules` (drawn cells and
+the own rule check), `make pictures` (layout pictures in `doc/`), `make crossings` and `make outside`
+(runs kept out of CI, recorded in `doc/design_review.rst`) and `make mismatch200` (200 mismatch
+samples of the whole circuit at tt).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Each must
+turn a passing item into a failing one.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| latch input pull-downs gated by rst_n instead of reset (`latch_pulldown_polarity.patch`) | bedro | disabled_current row: both comparator outputs float while en is low and the NOR gates draw crowbar current |
+| comparator substrate ties drawn as N-well ties (`comparator_substrate_ties.patch`) | bedro_comparator | own LU.b count of `layout/rules.py` |
 
 ## CPU time
 
@@ -148,9 +183,10 @@ within 5 % 25.8, 29.9 and 23.2 us after en at tt, ss_cold and ff_hot. Both come 
 |---|---|
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written top level bedro.spice with its estimated wire loads |
-| benches/ | ngspice decks, their shared fixtures, the trim search, the CPU-time script and the configuration of the runs kept out of CI |
+| layout/ | drawing scripts of bedro_comparator and bedro_mirror, the own rule check and the picture script |
+| benches/ | ngspice decks, their shared fixtures, the trim search, the CPU-time script and the configurations of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
 | sizing/ | gm/ID and Early-voltage decks and the comparator sizing script |
-| signoff/ | configuration, the locked limits copy and the pending list |
-| tests/ | unit tests with their cases |
-| doc/ | design review table (`design_review.rst`) and design-failure notes (`failures/`) |
+| signoff/ | configurations, the corners of the drawn blocks, the locked limits copy and the pending list |
+| tests/ | unit tests with their cases, and the planted faults in `faults/` |
+| doc/ | design review table (`design_review.rst`), design-failure notes (`failures/`) and pictures of the drawn cells |

@@ -1,0 +1,20 @@
+# A mismatch sample stopped at a latch flip
+
+A 200-sample run of the osc bench at tt (schematic cells of revision 9aeae4a, `signoff sim
+signoff/bedro.toml mismatch --corner tt --samples 200`) lost sample 101 to "timestep too small" at
+55.7 us, node vdd, while the latch was flipping. The run was stopped after 154 samples had finished,
+and sample 101 was the only one lost. Run alone with the same seed and cells, the sample failed again
+in the same way, so the failure is repeatable and not caused by the load of the machine.
+
+Cause: the decks ran with ngspice's default absolute tolerances, 1 pA on currents and 1 uV on
+voltages. These suit milliampere circuits, while the branches here carry 25 to 100 nA, so the
+convergence and step control at the regenerative flip worked with a criterion far coarser than the
+currents being solved. The exact iteration that failed was not traced. Raising the iteration limit
+to 100 (itl4) did not help.
+
+Fix: the three whole-circuit decks (osc, startup, disabled) and the trim and line searches, which
+reuse the osc deck, run with abstol=1e-13 and vntol=1e-7 beside gear integration, reltol=1e-5 and
+trtol=1. Sample 101 then ran to the end. Samples 1 to 30, the set that the frequency_sigma row uses,
+all ran, and their frequencies agreed with the earlier settings within 4 ppm, with the same number of
+time points. A 1 Tohm shunt on every node (rshunt) also saved sample 101, but it adds a path that the
+circuit does not have, so the tolerances were preferred.
