@@ -108,3 +108,82 @@ named "pending" is listed in ``signoff/pending`` and has not run.
      - The model's td is to depend on the trim code through comparator runs at each code's ramp
        slope, and model_agreement is to print the worst error over codes 0, 13 and 31.
      - Not built yet: pending with the model.
+   * - C1
+     - At ff, 1.08 V and 70 C (a crossing of the ranges) each comparator tail sink drew about 100 nA
+       against 50 nA, so 6 of 30 offset samples fell outside the bench's 25 to 100 nA bias guard.
+       The 4u/4u sink sits at 0.6 to 1 V while its vbn diode sits at 0.07 to 0.14 V, and DIBL
+       raised its current by 40 to 70 %.
+     - moderate
+     - Each sink became three stacks of three unit devices in series, same W/L
+       (``doc/failures/mirror-sink-dibl.md``). The sink now carries 1.01 to 1.23 times I/2. The
+       slower comparator moved the frequency at code 13 down by 1 %, so C1 and C2 were recentred.
+     - ``make crossings``: row crossing_offset_sigma at every crossing, 30 of 30 samples.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges,
+with ``make crossings`` (``benches/crossings.toml``) on revision 70962c9. bedro_comparator and
+bedro_mirror are their extracted layouts, the other cells their schematics. The corners are ss at
+0 C and 1.32 V with wcs passives (ss_cold_hv), ff at 70 C and 1.08 V with bcs passives (ff_hot_lv),
+ss at 0 C and 1.08 V with bcs passives (ss_bcs) and ff at 70 C and 1.32 V with wcs passives (ff_wcs).
+ss at 0 C and 1.08 V with wcs passives is ss_cold, which CI runs. Each figure is held to a row of
+the crossings configuration, and every row was met. The bias, gain and osc figures are single runs at
+the nominal trim code 13, and the offset and mirror figures are sigmas over 30 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (row)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_bcs
+     - ff_wcs
+   * - bias, settling after the ramp (crossing_bias_startup, at most 300 us)
+     - 80.9 us
+     - 80.0 us
+     - 87.1 us
+     - 77.3 us
+   * - bias, reference current
+     - 80.9 nA
+     - 123.3 nA
+     - 93.7 nA
+     - 105.7 nA
+   * - gain, open-loop gain (crossing_gain, at least 40 dB)
+     - 45.16 dB
+     - 42.93 dB
+     - 43.83 dB
+     - 43.93 dB
+   * - offset, sigma of 30 samples (crossing_offset_sigma, at most 3 mV)
+     - 2.89 mV
+     - 2.74 mV
+     - 2.89 mV
+     - 2.74 mV
+   * - mirror_match, sigma of ichg/ithr (crossing_ratio_sigma, at most 0.65 %)
+     - 0.38 %
+     - 0.33 %
+     - 0.38 %
+     - 0.33 %
+   * - osc, divided clock (crossing_function, 11.47 to 21.30 kHz)
+     - 13.61 kHz
+     - 19.87 kHz
+     - 19.85 kHz
+     - 13.56 kHz
+   * - osc, untrimmed frequency
+     - 27.22 kHz
+     - 39.74 kHz
+     - 39.70 kHz
+     - 27.12 kHz
+   * - osc, duty cycle (crossing_duty_cycle, 45 to 55 %)
+     - 50.00 %
+     - 49.99 %
+     - 50.00 %
+     - 49.99 %
+   * - osc, comparator, latch and buffer delay
+     - 1.50 us
+     - 1.06 us
+     - 1.25 us
+     - 1.30 us
+
+The first crossing run found C1 above. The untrimmed frequency is printed but held to no row at the
+crossings, because the trim code is found at 1.2 V and 27 C.
