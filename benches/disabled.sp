@@ -4,9 +4,7 @@ bedro disabled: supply current with en held low, taken from a transient
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .ic v(div)=0 v(divn)=1.2
-* tolerances scaled to the nanoampere branches, because with the defaults (1 pA, 1 uV) a mismatch
-* sample stopped with 'timestep too small' at a latch flip
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
+.option method=gear reltol=1e-5 trtol=1
 .save i(vsupply) v(clk)
 .tran 0.1u 100u
 

@@ -33,15 +33,20 @@ def corner_header(temp, vdd):
     return text
 
 
+def project_text(path):
+    """The file with every .include of a project file written out in its place."""
+    with open(path) as handle:
+        text = handle.read()
+    return re.sub(r"(?m)^\.include \$ROOT/(\S+)$", lambda match: project_text(match.group(1)), text)
+
+
 def bench_body(code):
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()[1:]
-    body = "\n".join(lines).replace("$ROOT", os.getcwd()).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    body = project_text(DECK).split("\n", 1)[1].replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     body, codes = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", body)
-    stop = re.search(r"(?m)^\.tran \S+ (\S+)", body)
-    if codes != 1 or not stop:
-        raise MeasurementError(f"{DECK} has no single .param code line or no .tran line")
-    return body, float(stop.group(1).replace("u", "e-6"))
+    stop = re.search(r"(?m)^\.param .*\bstop=(\d+)u\b", body)
+    if codes != 1 or not stop or "$ROOT" in body:
+        raise MeasurementError(f"{DECK} has no single .param code line, no stop time in us, or an unread include")
+    return body, float(stop.group(1)) * 1e-6
 
 
 def frequency(name, code, temp, vdd):
