@@ -7,7 +7,7 @@
 * sample stopped with 'timestep too small' at a latch flip
 .option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(clk) v(div) v(xdut.vc1) v(xdut.vth) i(vsupply)
-.tran 20n {stop}
+.tran 100n {stop}
 
 .control
 set num_threads=1

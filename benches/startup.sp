@@ -7,7 +7,7 @@ bedro startup: 100 us supply ramp from zero with en tied to the supply, first va
 * sample stopped with 'timestep too small' at a latch flip
 .option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(clk)
-.tran 50n 1.2m uic
+.tran 200n 1.2m uic
 
 .control
 set num_threads=1

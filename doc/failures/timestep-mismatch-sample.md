@@ -18,3 +18,9 @@ trtol=1. Sample 101 then ran to the end. Samples 1 to 30, the set that the frequ
 all ran, and their frequencies agreed with the earlier settings within 4 ppm, with the same number of
 time points. A 1 Tohm shunt on every node (rshunt) also saved sample 101, but it adds a path that the
 circuit does not have, so the tolerances were preferred.
+
+Later the largest time step of the oscillator deck was raised from 20 ns to 100 ns, and that of the
+start-up deck from 50 ns to 200 ns, to bring CI under 30 minutes. Sample 101 still ran to the end
+with the cells above. On the extracted comparator and mirror, the 30-sample sigma/mean of the
+frequency at tt stayed at 0.5565 %, the frequency at tt moved by 22 ppm and the first valid edge of
+the start-up run at tt by 1.5 ns.
