@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it by reading and arithmetic. A second reading of the plan and
-the specification later added S1 and S2. Each finding below is kept with its failing case, its
-severity, the fix (or the reason for none) and the bench, test or run that covers it. A cover
-named "pending" is listed in ``signoff/pending`` and has not run.
+the specification later added S1 and S2, and the runs at the crossings of the ranges added C1. Each
+finding below is kept with its failing case, its severity, the fix (or the reason for none) and
+the bench, test or run that covers it. A cover named "pending" is listed in ``signoff/pending`` and
+has not run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ named "pending" is listed in ``signoff/pending`` and has not run.
      - Internal reset rst_n = en and bias_ok, with bias_ok from a current detector in bedro_bias.
        It forces q low, holds the latch inputs low and clears both timing capacitors.
      - startup bench (en tied to the supply ramp, every corner). Outside CI, en raised after the
-       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 25.8, 29.9 and 23.2 us after en at tt, ss_cold and ff_hot. Logic testbench case with en high from time zero: pending.
+       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Logic testbench case with en high from time zero: pending.
    * - R2
      - A dead reference settles to leakage, and an oscillator that stops late matches its own last
        periods, so rows with only a max pass on a printed zero.
@@ -39,15 +40,19 @@ named "pending" is listed in ``signoff/pending`` and has not run.
      - serious
      - td budgeted at 1.6 us (at most 2 us). Cmin set from the measured td so that tt lands near
        code 13.
-     - osc bench prints td_us at every corner (0.99, 1.24 and 0.86 us at tt, ss_cold and ff_hot).
-       trim bench prints the best code at every corner (13, 2 and 28). Model bench: pending.
+     - osc bench prints td_us at every corner (1.22, 1.50 and 1.07 us at tt, ss_cold and ff_hot on
+       the extracted core, CI run of revision 9a3f7e7). trim bench prints the best code at every
+       corner (13, 2 and 28 on the extracted core, 13, 2 and 29 on the schematics). Model bench:
+       pending.
    * - R4
      - The ithr and ichg copies at gm/ID near 8 and 2 to 4 um2 give a ratio sigma of 1.2 to 1.7 %.
      - serious
      - Copies of 180 um2 each, series stacks of 10 um devices, separate instances. The first cut
        at W/L = 1.6 still gave 0.83 %, so the unit moved to W/L = 0.2 (``doc/failures``).
-     - frequency_sigma row (30 samples). Outside CI, 30 samples of bedro_mirror alone: sigma of
-       ichg/ithr 0.40 % at tt (``benches/mirror_match.sp``, schematic).
+     - frequency_sigma row (30 samples): 0.56 % on the extracted core and 0.92 % on the schematics.
+       Outside CI, 200 samples of the extracted core (``make mismatch200``): 0.69 %.
+       copy_ratio_sigma row of ``signoff/bedro_mirror.toml``: 0.36 % on the extracted mirror. Outside
+       CI, the same bench on the schematic gives 0.40 % (``make outside``).
    * - R5
      - With M2's bulk at the substrate, R1 = 0.7 Mohm gives 77 nA, not 100 nA.
      - serious
@@ -63,7 +68,9 @@ named "pending" is listed in ``signoff/pending`` and has not run.
      - No spare trim code at ff_hot, because td does not scale with C.
      - moderate
      - Unit of 2 % of Cmin and nominal code 13 (with R3).
-     - trim bench codes at every corner. Model testbench span check: pending.
+     - trim bench codes at every corner, and the own rows trim_span_up and trim_span_down (codes 0
+       and 31 against 13, at least 18 % each, every corner): 23.8 to 24.1 % and 21.0 to 21.2 % on
+       the extracted core. Model testbench span check: pending.
    * - R8
      - The CPU budget left out the start-up and mismatch runs.
      - moderate
@@ -79,7 +86,9 @@ named "pending" is listed in ``signoff/pending`` and has not run.
        comparator outputs can rest mid-rail.
      - moderate
      - Long-channel NOR inputs, and pull-downs on both latch inputs during reset.
-     - current row. disabled_current row: supply current with en low, from a transient, at tt.
+     - current row. disabled_current row: supply current with en low, from a transient, at tt
+       (6.8 nA on the extracted core). The planted fault latch_pulldown_polarity gates the
+       pull-downs with rst_n and is caught by that row.
    * - R11
      - The charging copy has about 0.5 V of headroom behind the steering switch, not 0.8 V.
      - minor

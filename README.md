@@ -47,7 +47,7 @@ adds capacitance to both timing capacitors alike.
 The schematics were first typed out by a short script and are edited as the source since then. The
 Makefile netlists them with xschem. Every internal net of a schematic-only leaf carries a 2 fF wire
 estimate. The drawn cells carry none, because their extracted netlists replace the schematics in
-every simulation of `signoff/bedro.toml`.
+`signoff/bedro.toml` unless it is run with `-D drawn=`.
 
 ## Layout
 
@@ -71,35 +71,58 @@ to Metal5 and TopMetal2. `make pictures` writes `doc/bedro_comparator.png` and
 
 ## Results
 
-All figures below come from the schematic netlists (no layout exists yet) with the kit's junction
-areas and the estimated wire loads, in one `signoff run signoff/bedro.toml` of this revision (the
-run that `make test` makes), at the corner named in each column. tt is 1.2 V and 27 C, ss_cold is
-ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim
+The figures below come from the CI run of revision 9a3f7e7 (`.ci/run` on a clean clone, with an
+empty HOME, on an 8-core machine), at the corner named in each column. tt is 1.2 V and 27 C, ss_cold
+is ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim
 rows run every process corner at 1.2 V and 27 C, as the specification asks.
 
-| Figure (row) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | 32.87 kHz | 27.27 kHz | 39.82 kHz |
-| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | 16.43 kHz | 13.64 kHz | 19.91 kHz |
-| Duty cycle, osc (duty_cycle) | 45 to 55 % | 50.00 % | 50.00 % | 50.01 % |
-| Comparator, latch and buffer delay td, osc | budget 2 us | 0.99 us | 1.24 us | 0.86 us |
-| Error at the best code, trim (trim_accuracy) | ±1 % | +0.31 % | -0.38 % | +0.46 % |
-| Best trim code, trim | | 13 | 2 | 28 |
-| Drift over 0 to 70 C with that code, trim (temperature_drift) | ±2 % | -0.47 % | -0.35 % | -1.12 % |
-| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | -0.07 % | -0.17 % | -0.03 % |
-| Supply current, current (supply_current) | at most 1.2 uA | 0.722 uA | | |
-| Supply current with en low, disabled (own row) | at most 10 nA | 8.5 nA | | |
-| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | 72 us | 93 us | 52 us |
-| Reference settled within 5 %, bias (bias_startup) | at most 300 us | 83 us | 85 us | 78 us |
-| Reference current, bias | 50 to 200 % of 100 nA | 96.6 nA | 76.8 nA | 128.3 nA |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | 0.84 % | | |
-| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | 2.61 mV | | |
-| Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | 0.055 % | 0.065 % | 0.046 % |
-| Comparator open-loop gain, gain (own row) | at least 40 dB | 43.95 dB | 43.76 dB | 43.75 dB |
-| Frequency after a start with both capacitors above vth, osc at locked=1 (own row) | 22.94 to 42.60 kHz | 32.90 kHz | 27.29 kHz | 39.83 kHz |
+Two views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), bedro_comparator
+and bedro_mirror are their extracted layouts and the other leaves are schematics with their 2 fF
+wire estimates. In the schematic view (`signoff run signoff/bedro.toml -D drawn=`) every leaf is its
+schematic, and the two drawn cells carry no wire estimate. Both views keep the 10 fF estimates of the
+top level. signoff labels every row "met on the schematic" in both runs, because bedro_bias,
+bedro_timing and bedro_latch are schematics in both. Both runs end SIGNOFF OPEN, with only the rows
+of `signoff/pending` open.
 
-The verdict of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows of the
-model, the start-up logic and its flow, which are not built yet, stand in `signoff/pending`.
+| Figure (row) | Limit | View | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | +0.05 % | -0.56 % | +0.08 % |
+| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | +0.63 % | +0.10 % | -0.55 % |
+| Best trim code, trim | | extracted core | 13 | 2 | 28 |
+| Best trim code, trim | | schematic | 13 | 2 | 29 |
+| Drift over 0 to 70 C with that code, trim (temperature_drift) | ±2 % | extracted core | -0.31 % | -0.17 % | -1.04 % |
+| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.05 % | -0.03 % | +0.06 % |
+| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 24.00 % | 24.13 % | 23.79 % |
+| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.12 % | 21.18 % | 21.00 % |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.78 kHz | 27.21 kHz | 39.69 kHz |
+| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.39 kHz | 13.60 kHz | 19.85 kHz |
+| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 50.00 % | 50.00 % | 50.00 % |
+| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.22 us | 1.50 us | 1.07 us |
+| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 32.81 kHz | 27.23 kHz | 39.71 kHz |
+| Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.639 uA | | |
+| Supply current with en low, disabled (disabled_current, own row) | at most 10 nA | extracted core | 6.8 nA | | |
+| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 72 us | 86 us | 52 us |
+| Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 82 us | 82 us | 78 us |
+| Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.7 nA | 76.8 nA | 128.3 nA |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.56 % | | |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.92 % | | |
+| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 2.83 mV | | |
+| Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | extracted core | 0.060 % | 0.065 % | 0.055 % |
+| Comparator open-loop gain in the oscillator's bias, gain (comparator_gain, own row) | at least 40 dB | extracted core | 44.19 dB | 44.00 dB | 43.88 dB |
+| Comparator alone, open-loop gain, comparator (comparator_alone_gain, own row of bedro_comparator.toml) | at least 40 dB | extracted | 44.23 dB | 43.78 dB | 43.99 dB |
+| Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.36 % | | |
+
+Every other row of the schematic view was met too. Its untrimmed frequencies lie 0.6 % above the
+extracted ones, because td is 0.06 to 0.10 us shorter without the extracted wiring. The two frequency_sigma figures differ by more than the spread of a 30-sample
+sigma usually allows. Outside CI, a second draw of 30 samples of the extracted core (`--seed 7`)
+gave 0.70 %, and 200 samples (`make mismatch200`) gave 0.69 %, so the CI draw of 0.56 % is a low one.
+The schematic view was not run with more samples, so its 0.92 % is not checked against a larger draw.
+Both lie well inside the specification's 2 %.
+
+The drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (28
+devices and 6 ports for bedro_comparator, 42 devices and 8 ports for bedro_mirror). Extraction adds
+42.6 fF of wiring to bedro_comparator and 124.3 fF to bedro_mirror. `make rules` counts zero LU.b
+and wide-metal spacing violations in both.
 
 ## Comparator sizing
 
@@ -117,8 +140,9 @@ transconductance amplifier (AGSPICE)" (title translated from Portuguese).
 | M9/M10, PMOS tail | 17 | 0.134 | 2.4 | 36 |
 
 With B = 1 the script predicts Avo = 139 V/V (42.9 dB) from the curves at tt. The gain bench gives
-43.95 dB on the schematic at tt, with the comparator biased by the reference and its mirror, so the
-prediction is 1.0 dB low. The NMOS curves stop at L = 10 um and stand in for the 20 um stacks.
+44.19 dB at tt on the extracted comparator, biased by the reference and its extracted mirror, so the
+prediction is 1.3 dB low. The NMOS curves stop at L = 10 um and stand in for the 20 um stacks. The
+tail now carries about 52 nA at tt, where the sizing assumed 50 nA.
 
 ## Set-up and runs
 
@@ -150,32 +174,47 @@ turn a passing item into a failing one.
 
 ## CPU time
 
-CPU seconds (user and system) of each bench, one `signoff sim` a bench and corner, measured by
-`benches/cpu_times.sh` with eight benches side by side on an 8-core machine. The locked start was
-measured as a deck of its own, before it became the locked=1 variant of osc. Each ngspice run uses
-one thread. A whole `signoff run` took 474 s of wall time and 3559 s of CPU time.
+The CI run of revision 9a3f7e7 took 20 min 56 s of wall time and 140 min of CPU time on 8 cores.
+Each `signoff run` of `signoff/bedro.toml` spent 610 s (extracted core) and 585 s (schematic view)
+in its spec check, and each drawn cell's configuration under a minute. The table gives the wall
+seconds of each bench and corner in the extracted-core run, from the times of the files in its run
+folders, with eight runs side by side. Each ngspice run uses one thread. The trim and line benches
+run their independent points side by side (up to four ngspice runs), so their CPU time is higher
+than their wall time. `benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on
+this revision.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| osc, steady start | 43 | 43 | 57 |
-| trim (search and two temperatures) | 188 | 224 | 240 |
-| line (search and two supplies) | 194 | 213 | 231 |
-| current | 49 | | |
-| startup (1.2 ms) | 248 | 204 | 272 |
-| bias | 7 | 7 | 6 |
-| mismatch (30 samples) | 1408 | | |
-| offset (30 samples) | 92 | | |
-| noise | 5 | 6 | 5 |
-| osc, locked start (locked=1, for lockup_recovery) | 42 | 38 | 54 |
-| gain | 4 | 5 | 4 |
-| disabled | 6 | | |
+| osc, steady start, 150 us | 82 | 58 | 70 |
+| osc, locked start (locked=1, for lockup_recovery) | 42 | 38 | 48 |
+| trim (search, two temperatures, codes 0 and 31) | 166 | 241 | 314 |
+| line (search and two supplies) | 163 | 272 | 258 |
+| current | 53 | | |
+| startup (1.2 ms) | 397 | 345 | 446 |
+| bias | 14 | 11 | 13 |
+| mismatch (30 samples of 100 us, sum) | 1040 | | |
+| offset (30 samples, sum) | 148 | | |
+| noise | 8 | 14 | 10 |
+| gain | 6 | 5 | 5 |
+| disabled | 7 | | |
 
 ## Runs outside CI
 
-`make outside` runs two benches of `benches/outside_ci.toml` that CI does not. The mirror alone over
-30 mismatch samples gives a sigma of ichg/ithr of 0.40 % at tt. With the supply settled and en
-raised at 200 us, bias_ok rises 11.6, 15.6 and 9.1 us after en, and the reference current settles
-within 5 % 25.8, 29.9 and 23.2 us after en at tt, ss_cold and ff_hot. Both come from the schematic.
+`make crossings` runs the shortest bench of each block (bias, gain, offset, mirror_match and osc) at
+four crossings of the specification's ranges: ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and ss
+and ff transistors each with the passives of the other extreme. Every row of
+`benches/crossings.toml` was met. The figures are in `doc/design_review.rst`, and the run found the
+sink fault C1 recorded there.
+
+`make outside` runs two benches of `benches/outside_ci.toml`. The mirror schematic alone over 30
+mismatch samples gives a sigma of ichg/ithr of 0.40 % at tt. With the supply settled and en raised
+at 200 us, bias_ok rises 11.6, 15.6 and 9.1 us after en, and the reference current settles within 5 %
+26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Both come from the schematic, in a run of
+revision 9a3f7e7.
+
+`make mismatch200` runs the mismatch bench of the extracted core over 200 fixed-seed samples at tt.
+On revision 9a3f7e7 every sample ran to the end, and the frequency sigma/mean was 0.69 % (32.19 to
+33.55 kHz), with 15 min of wall time on 8 cores.
 
 ## Files
 

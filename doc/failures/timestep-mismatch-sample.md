@@ -24,3 +24,6 @@ start-up deck from 50 ns to 200 ns, to bring CI under 30 minutes. Sample 101 sti
 with the cells above. On the extracted comparator and mirror, the 30-sample sigma/mean of the
 frequency at tt stayed at 0.5565 %, the frequency at tt moved by 22 ppm and the first valid edge of
 the start-up run at tt by 1.5 ns.
+
+`make mismatch200` on revision 9a3f7e7 (extracted comparator and mirror, both step limits raised)
+ran all 200 samples at tt to the end.
