@@ -39,7 +39,7 @@ setplot op1
 let trip = dc1.trip
 
 * ramp time at this corner stands in for the half period, so td is left out and the jitter reads
-* a few percent high
+* about 8 % high at tt
 let chalf = $timing_capacitance
 let thalf = chalf * vthreshold / ichg
 

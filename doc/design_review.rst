@@ -121,7 +121,7 @@ has not run.
      - At ff, 1.08 V and 70 C (a crossing of the ranges) each comparator tail sink drew about 100 nA
        against 50 nA, so 6 of 30 offset samples fell outside the bench's 25 to 100 nA bias guard.
        The 4u/4u sink sits at 0.6 to 1 V while its vbn diode sits at 0.07 to 0.14 V, and DIBL
-       raised its current by 40 to 70 %.
+       raised its current by 35 to 70 %.
      - moderate
      - Each sink became three stacks of three unit devices in series, same W/L
        (``doc/failures/mirror-sink-dibl.md``). The sink now carries 1.01 to 1.23 times I/2. The

@@ -104,7 +104,7 @@ C {lab_pin.sym} 470 -410 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 430 -440 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 470 -440 0 1 {name=l88 lab=vdd}
 T {d: dummy stacks closing the drawn row d a b b a d, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
-T {comparator tail sinks: the 4u/4u unit of the vbn diode as three in series, three such stacks in parallel, w/l 1 and 144 um2 a sink. The diode sits at vds 0.07 to 0.14 V and the sink drain at 0.6 to 1.0 V, so one 4u/4u drew 69.5 / 78.6 / 67.4 na instead of 50 (tt 27 C / ff 70 C / ss 0 C, drain 0.63 V) from dibl. The stack gives 53.0 / 61.7 / 50.3 na} -300 -260 0 0 0.2 0.2 {}
+T {comparator tail sinks: the 4u/4u unit of the vbn diode three in series, three such stacks in parallel, w/l 1. the bottom device sees a small vds like the diode, so with the drain at 0.6 to 1 V the sink carries 1.01 to 1.23 times I/2 instead of 1.34 to 1.70 times from dibl (doc/failures/mirror-sink-dibl.md)} -300 -260 0 0 0.2 0.2 {}
 T {drawn in three rows, dummies at both ends, sink stacks mirrored about the drains: MND1 MN1A | MN2A MND4, MND2 MN2B | MN1B MND5, MND3 MN1C | MN2C MND6} -300 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=MND1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l89 lab=vss}

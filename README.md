@@ -140,9 +140,10 @@ transconductance amplifier (AGSPICE)" (title translated from Portuguese).
 | M9/M10, PMOS tail | 17 | 0.134 | 2.4 | 36 |
 
 With B = 1 the script predicts Avo = 139 V/V (42.9 dB) from the curves at tt. The gain bench gives
-44.19 dB at tt on the extracted comparator, biased by the reference and its extracted mirror, so the
-prediction is 1.3 dB low. The NMOS curves stop at L = 10 um and stand in for the 20 um stacks. The
-tail now carries about 52 nA at tt, where the sizing assumed 50 nA.
+44.19 dB at tt on the extracted comparator, biased by the reference and its extracted mirror (CI run
+of revision 9a3f7e7), so the prediction is 1.3 dB low. The NMOS curves stop at L = 10 um and stand in
+for the 20 um stacks. The tail carries 52.4 nA at tt, where the sizing assumed 50 nA, in a scratch
+copy of the offset bench on the extracted cells, outside CI (`doc/failures/mirror-sink-dibl.md`).
 
 ## Set-up and runs
 

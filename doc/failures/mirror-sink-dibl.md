@@ -6,7 +6,7 @@ The sinks ibias1 and ibias2 pull the bias current out of each comparator's tail 
 
 ## Cause
 
-The two vbn diode units run in weak inversion at VDS = VGS, which is 0.14 V at tt and only 0.07 V at ff and 70 C. The sink drain sits at vdd minus the VSG of M10, from 0.62 V (ss_cold) to 0.98 V (ff_hot). Drain-induced barrier lowering of the 4 um channel raises the sink current by 40 to 60 % over that step in VDS. A scratch deck with two 4u/4u diodes fed 100 nA and the sink drain held at 0.63 V gave 69.5 nA at tt and 27 C, 78.6 nA at ff and 70 C, and 67.4 nA at ss and 0 C, against 50 nA.
+The two vbn diode units run in weak inversion at VDS = VGS, which is 0.14 V at tt and only 0.07 V at ff and 70 C. The sink drain sits at vdd minus the VSG of M10, from 0.62 V (ss_cold) to 0.98 V (ff_hot). Drain-induced barrier lowering of the 4 um channel raises the sink current by 35 to 70 % over that step in VDS, as the tables below show. A scratch deck with two 4u/4u diodes fed 100 nA and the sink drain held at 0.63 V gave 69.5 nA at tt and 27 C, 78.6 nA at ff and 70 C, and 67.4 nA at ss and 0 C, against 50 nA.
 
 At ff and 70 C the diode's VDS is only about 2.3 UT, so the diode itself is not saturated and carries about 10 % less than a saturated copy of the same device would. No sink at the unit's W/L removes that part.
 

@@ -12,12 +12,17 @@ convergence and step control at the regenerative flip worked with a criterion fa
 currents being solved. The exact iteration that failed was not traced. Raising the iteration limit
 to 100 (itl4) did not help.
 
-Fix: the three whole-circuit decks (osc, startup, disabled) and the trim and line searches, which
-reuse the osc deck, run with abstol=1e-13 and vntol=1e-7 beside gear integration, reltol=1e-5 and
+Fix: the oscillator deck (osc, current and mismatch benches, and the trim and line searches) and
+the start-up deck run with abstol=1e-13 and vntol=1e-7 beside gear integration, reltol=1e-5 and
 trtol=1. Sample 101 then ran to the end. Samples 1 to 30, the set that the frequency_sigma row uses,
 all ran, and their frequencies agreed with the earlier settings within 4 ppm, with the same number of
 time points. A 1 Tohm shunt on every node (rshunt) also saved sample 101, but it adds a path that the
 circuit does not have, so the tolerances were preferred.
+
+The disabled deck was given the same tolerances at first, and its run then failed in the CI run of
+revision a602dc4 ("Transient op failed, timestep too small"). With en low every branch is off and
+carries picoamperes; the failing iteration was not traced further. That deck went back to the default tolerances, with which it ran before, and its single run at tt
+does not meet a latch flip.
 
 Later the largest time step of the oscillator deck was raised from 20 ns to 100 ns, and that of the
 start-up deck from 50 ns to 200 ns, to bring CI under 30 minutes. Sample 101 still ran to the end
