@@ -9,13 +9,23 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 all: netlists layout gmid
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/logic/bedro_ready.spice
 
 # xschem exits 1 with no netlist when HOME lacks .xschem
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# start-up logic as kit cells for the transistor-level top
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+build/logic/bedro_ready.v: logic/bedro_ready.sv logic/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+build/logic/bedro_ready.spice: build/logic/bedro_ready.v logic/spice.py
+	python3 logic/spice.py $< $(STDCELL_SPICE) $@
 
 # drawn cells, each from its own klayout script
 LAYOUTS := bedro_comparator bedro_mirror
@@ -43,7 +53,7 @@ clean:
 
 JOBS ?= $(shell nproc)
 
-.PHONY: gmid osc unit
+.PHONY: gmid osc unit coefficients
 gmid:
 	$(MAKE) -f sizing/gmid.mk
 
@@ -60,6 +70,11 @@ test: netlists layout gmid rules unit
 	signoff run signoff/bedro_mirror.toml -j $(JOBS)
 	signoff run signoff/bedro.toml -j $(JOBS)
 	signoff run signoff/bedro.toml -D drawn= -j $(JOBS) --out build/signoff/bedro_schematic
+
+# typical-corner model coefficients for the logic testbench, committed as generated
+coefficients: netlists layout
+	signoff sim signoff/bedro.toml model --corner tt --out runs/coefficients
+	cp runs/coefficients/spec/model/tt/bedro_coefficients.svh model/bedro_coefficients.svh
 
 # runs recorded in doc/design_review.rst, kept out of CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_bcs,ff_wcs

@@ -7,7 +7,7 @@ rsupply ramp vdd 1
 cdecoupling vdd 0 10p
 renable ramp en 1k
 
-xbias vdd 0 en vbp vbn bias_ok bedro_bias
+xbias vdd 0 en vbp vbn bias_ok taila tailb bedro_bias
 
 * its load: the mirror, threshold copy into r2, charging copy into a diode, sinks into pmos diodes
 xmirror vdd 0 vbp vbn copy charge taila tailb bedro_mirror

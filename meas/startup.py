@@ -1,7 +1,7 @@
-"""Time of the first valid clock edge after the supply ramp starts at time zero.
+"""Time of the first valid clock edge and of the rise of ready after the supply ramp starts at time zero.
 
 A valid edge is a rising edge after which every period of the run lies within 1 % of the settled
-period, the mean of the last four.
+period, the mean of the last four. ready must rise once and stay high to the end of the run.
 """
 
 import sys
@@ -26,10 +26,20 @@ def first_valid_edge(time, rising):
     return rising[first]
 
 
+def ready_rise(time, ready, vdd):
+    rising, falling = clock.edges(time, ready, vdd)
+    if not rising:
+        raise MeasurementError("ready never rises")
+    if falling and falling[-1] > rising[0]:
+        raise MeasurementError(f"ready falls again at {falling[-1]:.6g} s after rising at {rising[0]:.6g} s")
+    return rising[0]
+
+
 def measure(options):
-    time, wave = read(options.file, ["clk"], options.stop)
+    time, wave = read(options.file, ["clk", "ready"], options.stop)
     rising, _ = clock.edges(time, wave["clk"], options.vdd)
-    return [("first_edge_us", 1e6 * first_valid_edge(time, rising))]
+    return [("first_edge_us", 1e6 * first_valid_edge(time, rising)),
+            ("ready_us", 1e6 * ready_rise(time, wave["ready"], options.vdd))]
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 .subckt bedro vdd vss en trim0 trim1 trim2 trim3 trim4 clk ready
 
 * reference and copies
-xbias vdd vss en vbp vbn bias_ok bedro_bias
+xbias vdd vss run vbp vbn bias_ok ibias1 ibias2 bedro_bias
 xmirror vdd vss vbp vbn vth ichg ibias1 ibias2 bedro_mirror
 
 * ramps, threshold and trim
@@ -13,10 +13,11 @@ xcmpa vdd vss vc1 vth ibias1 r bedro_comparator
 xcmpb vdd vss vc2 vth ibias2 s bedro_comparator
 
 * latch, switch drive and clock buffer
-xlatch vdd vss r s en bias_ok q qn rstb clk bedro_latch
+xlatch vdd vss r s run bias_ok q qn rstb qclk rst_n bedro_latch
 
-* ready is held low until the start-up logic is placed here
-xreadylow ready vdd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+* start-up logic, ready and the gated clock; run holds the reference and the latch on to the end
+* of a clk high phase that en falls in
+xready clk en qclk rst_n ready run vdd vss bedro_ready
 
 * estimated wire loads, 10 fF on every net between leaves
 cwvbp vbp vss 10f
@@ -34,4 +35,8 @@ cwq q vss 10f
 cwqn qn vss 10f
 cwrstb rstb vss 10f
 cwclk clk vss 10f
+cwready ready vss 10f
+cwqclk qclk vss 10f
+cwrstn rst_n vss 10f
+cwrun run vss 10f
 .ends bedro

@@ -1,7 +1,9 @@
+import contextlib
+import io
 import os
 import unittest
 
-from meas import bias, clock, current, osc, startup
+from meas import bias, cli, clock, current, osc, startup
 from meas.waveform import MeasurementError, read
 from tests import synthetic
 from tests.folder import Folder
@@ -113,7 +115,7 @@ class GlitchTest(unittest.TestCase):
 
 
 class StartupTest(Folder):
-    def run_case(self, settle_at, stop, stop_at=None):
+    def run_case(self, settle_at, stop, stop_at=None, ready_at=333e-6, ready_falls_at=None):
         period = 30.5e-6
 
         def clk(time):
@@ -121,8 +123,13 @@ class StartupTest(Folder):
                 return 0.0
             stretch = 1.1 if time < settle_at else 1.0
             return synthetic.square(time, period * stretch, 0.5, VDD, 150e-6)
+
+        def ready(time):
+            if ready_at is None or time < ready_at or ready_falls_at is not None and time > ready_falls_at:
+                return 0.0
+            return VDD * min(1.0, (time - ready_at) / 20e-9)
         path = self.path("startup.dat")
-        synthetic.write(path, ["clk"], stop, 20e-9, {"clk": clk})
+        synthetic.write(path, ["clk", "ready"], stop, 20e-9, {"clk": clk, "ready": ready})
         return startup.measure(Options(path, stop))
 
     def test_settled_clock(self):
@@ -142,6 +149,46 @@ class StartupTest(Folder):
     def test_too_few_settled_periods_fail(self):
         with self.assertRaises(MeasurementError):
             self.run_case(settle_at=1.0e-3, stop=1.2e-3)
+
+    def test_ready_rise(self):
+        figures = dict(self.run_case(settle_at=0.0, stop=1.2e-3))
+        self.assertAlmostEqual(figures["ready_us"], 333.01, delta=0.1)
+
+    def test_ready_never_rising_fails(self):
+        with self.assertRaises(MeasurementError):
+            self.run_case(settle_at=0.0, stop=1.2e-3, ready_at=None)
+
+    def test_ready_falling_again_fails(self):
+        with self.assertRaises(MeasurementError):
+            self.run_case(settle_at=0.0, stop=1.2e-3, ready_falls_at=800e-6)
+
+    def test_truncated_file_prints_nothing(self):
+        self.run_case(settle_at=0.0, stop=1.2e-3)
+        path = self.path("startup.dat")
+        with open(path) as handle:
+            text = handle.read()
+        with open(path, "w") as handle:
+            handle.write(text[:len(text) // 2])
+        self.assertEqual(self.command_line(path), (1, ""))
+
+    def test_garbled_file_prints_nothing(self):
+        self.run_case(settle_at=0.0, stop=1.2e-3)
+        path = self.path("startup.dat")
+        with open(path) as handle:
+            lines = handle.read().splitlines(keepends=True)
+        lines[len(lines) // 2] = "5.0e-04 0.0 nan.0\n"
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        self.assertEqual(self.command_line(path), (1, ""))
+
+    def test_missing_file_prints_nothing(self):
+        self.assertEqual(self.command_line(self.path("absent.dat")), (1, ""))
+
+    def command_line(self, path):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            status = cli.run(startup.measure, cli.parser(""), ["--file", path, "--stop", "1.2e-3", "--vdd", str(VDD)])
+        return status, output.getvalue()
 
 
 class BiasTest(Folder):

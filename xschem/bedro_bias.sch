@@ -10,6 +10,8 @@ C {ipin.sym} -600 -640 0 0 {name=p3 lab=en}
 C {opin.sym} -600 -610 0 0 {name=p4 lab=vbp}
 C {opin.sym} -600 -580 0 0 {name=p5 lab=vbn}
 C {opin.sym} -600 -550 0 0 {name=p6 lab=bias_ok}
+C {iopin.sym} -600 -520 0 0 {name=p7 lab=ibias1}
+C {iopin.sym} -600 -490 0 0 {name=p8 lab=ibias2}
 T {pmos unit: two halves of three 3u/10u in series, w/l 0.2, the same unit as the copies} -60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MP1A0 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l1 lab=vdd}
@@ -505,3 +507,14 @@ C {capa.sym} 1900 600 0 0 {name=Cw38 m=1 value=2f}
 C {lab_pin.sym} 1900 570 0 1 {name=l369 lab=en_n}
 C {lab_pin.sym} 1900 630 0 1 {name=l370 lab=vss}
 T {enable switches at minimum area, off at vgs = 0 while running} 1480 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MPU1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 2420 630 0 1 {name=l372 lab=ibias1}
+C {lab_pin.sym} 2380 600 0 1 {name=l373 lab=en}
+C {lab_pin.sym} 2420 600 0 1 {name=l374 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MPU2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=l375 lab=vdd}
+C {lab_pin.sym} 2620 630 0 1 {name=l376 lab=ibias2}
+C {lab_pin.sym} 2580 600 0 1 {name=l377 lab=en}
+C {lab_pin.sym} 2620 600 0 1 {name=l378 lab=vdd}
+T {tail references pulled to vdd while disabled, so that the sinks' leakage is not copied into the comparator tails} 2380 680 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {opin.sym} -600 -520 0 0 {name=p7 lab=q}
 C {opin.sym} -600 -490 0 0 {name=p8 lab=qn}
 C {opin.sym} -600 -460 0 0 {name=p9 lab=rstb}
 C {opin.sym} -600 -430 0 0 {name=p10 lab=clk}
+C {opin.sym} -600 -400 0 0 {name=p11 lab=rst_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mnand_en l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=reset}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=nand_mid}
