@@ -92,3 +92,19 @@ mismatch200: netlists layout
 outside: netlists
 	signoff sim benches/outside_ci.toml mirrormc --corner tt
 	for corner in tt ss_cold ff_hot; do signoff sim benches/outside_ci.toml late --corner $$corner || exit 1; done
+
+# model sweeps of the three corners, every code on transistors, and the datasheet plots from both
+.PHONY: model-records allcodes corner-records plots
+model-records: netlists layout
+	signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 3 --out runs/model_corners
+	python3 model/records.py runs/model_corners runs/records
+
+allcodes: netlists layout
+	signoff sim benches/records.toml allcodes --corner tt --out runs/allcodes
+
+# supply current with en high and low and the slow supply ramp, at every corner
+corner-records: netlists layout
+	signoff sim benches/records.toml current disabled slowramp --corner tt,ss_cold,ff_hot -j 6 --out runs/corner_records
+
+plots:
+	python3 model/plots.py runs/records runs/allcodes/spec/allcodes/tt/allcodes.csv doc

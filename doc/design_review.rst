@@ -24,7 +24,7 @@ has not run.
      - Internal reset rst_n = en and bias_ok, with bias_ok from a current detector in bedro_bias.
        It forces q low, holds the latch inputs low and clears both timing capacitors.
      - startup bench (en tied to the supply ramp, every corner). Outside CI, en raised after the
-       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Logic testbench case with en high from time zero: pending.
+       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Logic testbench (``logic/bedro_tb.sv``, row logic_reset): a second macro with en high from time zero starts, raises ready on the sixth edge and shows no unknown output.
    * - R2
      - A dead reference settles to leakage, and an oscillator that stops late matches its own last
        periods, so rows with only a max pass on a printed zero.
@@ -42,8 +42,8 @@ has not run.
        code 13.
      - osc bench prints td_us at every corner (1.22, 1.50 and 1.07 us at tt, ss_cold and ff_hot on
        the extracted core, CI run of revision 9a3f7e7). trim bench prints the best code at every
-       corner (13, 2 and 28 on the extracted core, 13, 2 and 29 on the schematics). Model bench:
-       pending.
+       corner (13, 2 and 28 on the extracted core, 13, 2 and 29 on the schematics). The model bench
+       prints td_us of code 13 at every corner from its comparator runs.
    * - R4
      - The ithr and ichg copies at gm/ID near 8 and 2 to 4 um2 give a ratio sigma of 1.2 to 1.7 %.
      - serious
@@ -63,14 +63,17 @@ has not run.
      - The ready edge was counted three ways.
      - moderate
      - Two synchroniser edges and four counted edges.
-     - Logic testbench: pending (bedro_ready is not built).
+     - Logic testbench (row logic_bench): ready on the sixth and the first clk edge on the seventh
+       rising edge of q after every release, with en raised from low and from time zero and after
+       every restart. The planted fault ready_one_edge_early is caught by that row.
    * - R7
      - No spare trim code at ff_hot, because td does not scale with C.
      - moderate
      - Unit of 2 % of Cmin and nominal code 13 (with R3).
      - trim bench codes at every corner, and the own rows trim_span_up and trim_span_down (codes 0
        and 31 against 13, at least 18 % each, every corner): 23.8 to 24.1 % and 21.0 to 21.2 % on
-       the extracted core. Model testbench span check: pending.
+       the extracted core. The logic testbench checks that the model's frequency falls with every
+       code and spans at least 18 % each way at 1.2 V 27 C, 1.08 V 0 C and 1.32 V 70 C.
    * - R8
      - The CPU budget left out the start-up and mismatch runs.
      - moderate
@@ -98,7 +101,9 @@ has not run.
      - The kit's clock-gate cells are dont_use in the flow.
      - minor
      - Latch and AND gate in the RTL.
-     - Flow script: pending.
+     - ``logic/flow.sh`` runs the stock flow with CORNERS = slow fast and a 5 % derate (rows
+       logic_setup_slack, logic_hold_slack and logic_route). The gate of the clock-gate latch
+       against q falling at the AND gate is not timed by the flow, see the datasheet.
    * - S1
      - Switches driven from both NOR outputs. With a slow reference, C2 passes vth during reset,
        so qb falls, both steering switches conduct, C1 passes vth too, and r = s = 1 holds
@@ -114,9 +119,11 @@ has not run.
        comparator more (about 1.4 % of period between code 0 and code 13), and its row compares
        only code 13.
      - moderate
-     - The model's td is to depend on the trim code through comparator runs at each code's ramp
-       slope, and model_agreement is to print the worst error over codes 0, 13 and 31.
-     - Not built yet: pending with the model.
+     - td of the model depends on the trim code through comparator runs at each code's ramp slope
+       (``model/coefficients.py``), and model_agreement prints the worst error over codes 0, 13
+       and 31.
+     - Closed. Model bench, row model_agreement at every corner. The planted fault
+       top_trim_bits_swapped is caught by that row.
    * - C1
      - At ff, 1.08 V and 70 C (a crossing of the ranges) each comparator tail sink drew about 100 nA
        against 50 nA, so 6 of 30 offset samples fell outside the bench's 25 to 100 nA bias guard.

@@ -21,6 +21,8 @@ CODES = range(32)
 CHECKED_CODES = (0, 13, 31)
 NOMINAL_CODE = 13
 WORKERS = 4
+FIRST_SWAP = 14e-6
+TYPICAL_DELAY = 1.2e-6
 
 FRONT = """
 * supply, enable and reference
@@ -83,29 +85,29 @@ echo "vth = $&vth"
 """
 
 
-def ramp(code, vdd):
-    """c1 ramps from reset release at 1 us to vth, charged by ichg through its switch."""
-    release, edge, stop = 1e-6, 10e-9, 30e-6 * (1 + 0.02 * code)
+def ramp(code, swap, vdd):
+    """c2 charges from reset release at 1 us until the switches swap at 1 us + swap, then c1 ramps
+    to vth. Starting from a charged c2 keeps the charge that the ichg node gives to c1 at the swap,
+    0.5 % of the ramp at ff_hot."""
+    release, edge = 1e-6, 10e-9
+    flip = release + swap
+    stop = flip + 1.5 * swap + 5e-6
     return FRONT + COMPARATORS + trim_sources(code) + f"""
 xtiming vdd 0 charge_timing vth vc1 vc2 q qn rstb trim0 trim1 trim2 trim3 trim4 bedro_timing
 vammeter charge charge_timing 0
 cwcharge charge_timing 0 10f
 vrstb rstb 0 pwl(0 {{vdd}} {release} {{vdd}} {release + edge} 0)
-vq q 0 pwl(0 0 {release} 0 {release + edge} {{vdd}})
-vqn qn 0 pwl(0 {{vdd}} {release} {{vdd}} {release + edge} 0)
+vq q 0 pwl(0 0 {flip} 0 {flip + edge} {{vdd}})
+vqn qn 0 pwl(0 {{vdd}} {flip} {{vdd}} {flip + edge} 0)
 {OPTIONS}.tran 20n {stop} 0 100n
 .control
 set num_threads=1
 run
 meas tran start when v(qn)={vdd / 2} fall=1
 meas tran cross when v(vc1)=v(vth) rise=1
-meas tran charge integ i(vammeter) from=$&start to=$&cross
-meas tran threshold find v(vth) at=$&cross
 meas tran node avg v(charge_timing) from=$&start to=$&cross
 let duration = cross - start
 echo "duration = $&duration"
-echo "charge = $&charge"
-echo "threshold = $&threshold"
 echo "node = $&node"
 .endc
 """
@@ -285,20 +287,25 @@ def main():
         transistors = {code: pool.submit(frequency, f"transistors_code{code}", code, temp, vdd)
                        for code in CHECKED_CODES}
 
-        # effective capacitance of every code from its ramp
+        # ramp of every code, each swapped in from a c2 charged to about vth
+        first = simulate("ramp_first", temp, vdd, ramp(NOMINAL_CODE, FIRST_SWAP, vdd), ("duration", "node"))
+        swaps = {code: first["duration"] * (1 + 0.02 * code) / (1 + 0.02 * NOMINAL_CODE) + TYPICAL_DELAY
+                 for code in CODES}
         ramps = dict(zip(CODES, pool.map(
-            lambda code: simulate(f"ramp_code{code}", temp, vdd, ramp(code, vdd),
-                                  ("duration", "charge", "threshold", "node")), CODES)))
+            lambda code: simulate(f"ramp_code{code}", temp, vdd, ramp(code, swaps[code], vdd),
+                                  ("duration", "node")), CODES)))
         hold = ramps[NOMINAL_CODE]["node"]
 
-        # copies and threshold on the grid, ichg held at its node's voltage during the ramp
+        # copies and threshold on the grid, ichg held at its node's mean voltage during the ramp
         operating = dict(zip(points, pool.map(
             lambda point: simulate(f"op_{point_name(SUPPLIES[point[0]], TEMPERATURES[point[1]])}",
                                    *at(point), operating_point(hold), ("ithr", "ichg", "vth")), points)))
 
-        # The charge is divided by the static vth, so that the capacitance also holds the rise of
-        # vth during the ramp, coupled in by the input pair of comparator a (about 1 % at tt).
-        capacitance = [ramps[code]["charge"] / operating[corner_point]["vth"] for code in CODES]
+        # The effective capacitance brings the ramp time back with the static vth and ichg of the
+        # operating point, so it also holds the rise of vth that comparator a's input pair couples in
+        # during the ramp (about 1 % at tt) and the charge given at the swap.
+        static = operating[corner_point]
+        capacitance = [static["ichg"] * ramps[code]["duration"] / static["vth"] for code in CODES]
 
         # delays of every code at the corner, and of the nominal code on the grid
         def delay_run(run):

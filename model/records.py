@@ -2,6 +2,7 @@
 """Sweeps of the real-number model over every code, supply and temperature of each corner."""
 
 import glob
+import math
 import os
 import re
 import subprocess
@@ -55,6 +56,9 @@ def corner_point(path):
 def sweep(corner, path, out):
     table = os.path.join(out, f"model_{corner}.csv")
     budget = os.path.join(out, f"budget_{corner}.csv")
+    for stale in (table, budget):
+        if os.path.exists(stale):
+            os.remove(stale)
     with tempfile.TemporaryDirectory() as work:
         binary = os.path.join(work, "sweep")
         compiled = subprocess.run(["iverilog", "-g2012", "-I", os.path.dirname(path), "-o", binary,
@@ -78,9 +82,10 @@ def rows(path, header):
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
         try:
-            if len(fields) != len(header):
+            values = [float(field) for field in fields]
+            if len(values) != len(header) or not all(math.isfinite(value) for value in values):
                 raise ValueError
-            parsed.append([float(field) for field in fields])
+            parsed.append(values)
         except ValueError:
             raise MeasurementError(f"{path}:{number} is not a line of {len(header)} numbers: {line}")
     return parsed
@@ -209,11 +214,13 @@ Vos moves a half period by Vos divided by the ramp slope.
 def main(runs, out):
     files = coefficient_files(runs)
     os.makedirs(out, exist_ok=True)
+    if os.path.exists(os.path.join(out, "summary.md")):
+        os.remove(os.path.join(out, "summary.md"))
     points = {corner: corner_point(path) for corner, path in files.items()}
     order = list(CORNERS) + sorted(set(files) - set(CORNERS))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs_by_corner = {corner: pool.submit(sweep, corner, files[corner], out) for corner in order}
-        results = {corner: figures(*runs_by_corner[corner].result(), points[corner]) for corner in order}
+        sweeps = {corner: pool.submit(sweep, corner, files[corner], out) for corner in order}
+        results = {corner: figures(*sweeps[corner].result(), points[corner]) for corner in order}
     with open(os.path.join(out, "summary.md"), "w") as handle:
         handle.write(summary(runs, results))
 

@@ -18,8 +18,12 @@ adds capacitance to both timing capacitors alike.
  │ R1, start, │         │ ibias1 ibias2  ├──► steer ─► vc1 ─► cmpA ─┼─► r ─┤
  │ bias_ok    │         └────────────────┘       └──► vc2 ─► cmpB ──┴─► s ─┤
  └──┬────┬────┘            trim[4:0] ─► C1, C2 (bedro_timing)      ┌──────┴──────┐
- en ┘    └ bias_ok ─► rst_n = en · bias_ok ───────────────────────►│ bedro_latch ├──► clk
-                                                                   └─────────────┘
+run ┘    └ bias_ok ─► rst_n = run · bias_ok ─────────────────────►│ bedro_latch │
+ ▲                                                                 └──────┬──────┘
+ │                                                                   q, rst_n
+ │                                                                 ┌──────┴──────┐
+ └──────────────────── run = en + clk ◄────────────────────────────┤ bedro_ready ├──► clk, ready
+                                                             en ──►└─────────────┘
 ```
 
 ## Ports
@@ -28,20 +32,21 @@ adds capacitance to both timing capacitors alike.
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
-| en | input | high runs the oscillator, low stops it, clears both timing capacitors, holds clk low and cuts the current to leakage |
+| en | input | high runs the oscillator, low stops it, clears both timing capacitors, holds clk and ready low and cuts the current to leakage; en falling while clk is high takes effect when that high phase ends |
 | trim0 to trim4 | input | static trim code, bit k adds 2^k units of 2 % of Cmin to each timing capacitor, so a higher code lowers the frequency; nominal code 13 |
-| clk | output | 32.768 kHz clock, rail to rail, low while disabled |
-| ready | output | held low in this revision, because the start-up logic is not built yet |
+| clk | output | 32.768 kHz clock, rail to rail, low while disabled and until ready; its first rising edge is the seventh of the latch after reset is released |
+| ready | output | rises on the sixth rising edge of the latch after reset is released |
 
 ## Blocks
 
 | Cell | View | Contents |
 |---|---|---|
-| bedro_bias | xschem | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss) and R1 = 720 kohm of rppd, a start-up branch released by a copy of the reference, the bias_ok detector and the enable switches |
+| bedro_bias | xschem | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss) and R1 = 720 kohm of rppd, a start-up branch released by a copy of the reference, the bias_ok detector, the enable switches and the pull-ups of the comparator tail references |
 | bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, and the two NMOS sinks for the comparators' tails, each three stacks of three unit devices |
 | bedro_comparator | xschem, drawn | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
 | bedro_timing | xschem | R2 (3 Mohm of rppd) with 2 pF on vth, C1 and C2 of cap_cmim with their binary trim, steering and discharge switches |
-| bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = en and bias_ok, input pull-downs in reset, buffers for q, its inverse and clk |
+| bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs in reset, buffers for q, its inverse and the latch clock |
+| bedro_ready | SystemVerilog, kit cells | start-up logic: two-stage reset synchroniser, four counted edges, ready, a clock gate of a latch and an AND gate, and run = en or clk, synthesised by Yosys to 18 kit cells for the transistor-level top and taken through the stock OpenROAD flow |
 | bedro | SPICE | hand-written top level with 10 fF of estimated wire on every net between leaves |
 
 The schematics were first typed out by a short script and are edited as the source since then. The
