@@ -49,18 +49,25 @@ def bench_body(code):
     return body, float(stop.group(1)) * 1e-6
 
 
-def frequency(name, code, temp, vdd):
+def run_deck(name, title, temp, vdd, body):
+    """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
+    it; returns the folder and the exit status of ngspice."""
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
-    body, stop = bench_body(code)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"bedro trim point {name}: code {code}, {temp} C, {vdd} V\n")
+        handle.write(f"{title}\n")
         handle.write(corner_header(temp, vdd))
         handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         handle.write(body + "\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if status.returncode:
+    return folder, status.returncode
+
+
+def frequency(name, code, temp, vdd):
+    body, stop = bench_body(code)
+    folder, status = run_deck(name, f"bedro trim point {name}: code {code}, {temp} C, {vdd} V", temp, vdd, body)
+    if status:
         raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
     figures = dict(osc.measure(Options(os.path.join(folder, "osc.dat"), stop, vdd)))
     return 1e3 * figures["freq_khz"], 1e-6 * figures["td_us"]

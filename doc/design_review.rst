@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it by reading and arithmetic. A second reading of the plan and
-the specification later added S1 and S2, and the runs at the crossings of the ranges added C1. Each
-finding below is kept with its failing case, its severity, the fix (or the reason for none) and
-the bench, test or run that covers it. A cover named "pending" is listed in ``signoff/pending`` and
-has not run.
+the specification later added S1 and S2, and the runs at the crossings of the ranges added C1. The
+start-up logic changed the architecture: en now reaches the reference and the latch through run,
+which bedro_ready drives, and bedro_bias pulls the comparator tail references up while disabled.
+That change was reviewed by a reviewer with no part in it, who had the specification, the plan and
+the change, read the netlists and ran scratch transients of the whole circuit. The review added A1
+to A3. Each finding below is kept with its failing case, its severity, the fix (or the reason for
+none) and the bench, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +93,10 @@ has not run.
      - moderate
      - Long-channel NOR inputs, and pull-downs on both latch inputs during reset.
      - current row. disabled_current row: supply current with en low, from a transient, at tt
-       (6.8 nA on the extracted core). The planted fault latch_pulldown_polarity gates the
-       pull-downs with rst_n and is caught by that row.
+       (6.8 nA on the extracted core in the CI run of 9a3f7e7, 7.19 nA with the start-up logic
+       placed, ``signoff sim`` of the disabled bench at tt). The planted fault
+       latch_pulldown_polarity gates the pull-downs with rst_n. It was caught by that row until the
+       tail references were pulled up (A2), and is now listed in ``signoff/pending``.
    * - R11
      - The charging copy has about 0.5 V of headroom behind the steering switch, not 0.8 V.
      - minor
@@ -134,6 +139,33 @@ has not run.
        (``doc/failures/mirror-sink-dibl.md``). The sink now carries 1.01 to 1.23 times I/2. The
        slower comparator moved the frequency at code 13 down by 1 %, so C1 and C2 were recentred.
      - ``make crossings``: row crossing_offset_sigma at every crossing, 30 of 30 samples.
+
+   * - A1
+     - With run = en or clk, en falling 0.35 to 0.65 ns before q rises at tt (1.2 to 1.8 ns at
+       ss_cold) lets run fall, then clk rise and hold run up, and the reset ends that clk pulse
+       after 0.4 to 1 ns. The load flip-flop toggled on it.
+     - minor
+     - The gate latch takes ready and en while q is low, and run = en or gate, so en low closes the
+       gate before the next rising edge of q. A window of the gate latch's set-up time remains,
+       because en is asynchronous, and the datasheet states it.
+     - Logic testbench: en dropped at eight phases, every clk high pulse a whole q high phase
+       (zero-delay model). The remaining window was seen in the review's scratch transients at
+       ss_cold only, partial pulses at two points 0.1 ns apart. Not covered by a committed bench.
+   * - A2
+     - With the tail references pulled up while disabled, the comparator outputs no longer float
+       with en low, so the planted fault latch_pulldown_polarity moved the disabled current by
+       0.004 nA only and no longer fails its row.
+     - serious
+     - None in the design, which is not made weaker for a fault. The fault stays, listed in
+       ``signoff/pending`` as a miss. A second slip, the R1 foot switch with its gate on vdd
+       (bias_foot_switch_on), is caught by the disabled_current row.
+     - disabled bench at tt on a patched copy: 19.6 nA against 7.19 nA.
+   * - A3
+     - A die whose latch sticks with q high and the gate open keeps run high, so en cannot stop it.
+     - minor
+     - None needed. In a working circuit q is high for one half period at most. The datasheet says
+       that en low takes effect at the end of a clk high phase.
+     - Shown by the review only on a defective circuit (the slip of A2 with en high).
 
 Crossings
 ---------

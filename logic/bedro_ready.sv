@@ -34,11 +34,12 @@ module bedro_ready (
         if (!rst_n)
             gate = 1'b0;
         else if (!q)
-            gate = ready;
+            gate = ready & en;
 
     assign clk = q & gate;
 
-    // the oscillator is stopped at the end of a clk high phase, so that en never cuts one short
-    assign run = en | clk;
+    // en low closes the gate while q is low, and a gate already open holds the reference and the
+    // latch on to the end of its clk high phase
+    assign run = en | gate;
 
 endmodule

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from benches.trim import corner_header, frequency  # noqa: E402
+from benches.trim import frequency, run_deck  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
 
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -174,20 +174,13 @@ echo "bias_start = $&start"
 
 def simulate(name, temp, vdd, body, expected):
     """Writes and runs one deck; returns the figures that it echoes as name = number."""
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"bedro model coefficient run {name}: {temp} C, {vdd} V\n")
-        handle.write(corner_header(temp, vdd))
-        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        handle.write(body + "\n.end\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    folder, status = run_deck(name, f"bedro model coefficient run {name}: {temp} C, {vdd} V", temp, vdd,
+                              body + "\n.end")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
     figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
     missing = [key for key in expected if key not in figures]
-    if status.returncode or re.search(r"(?mi)^error", text) or missing:
+    if status or re.search(r"(?mi)^error", text) or missing:
         raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
     return figures
 

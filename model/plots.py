@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots of frequency against trim code, temperature and supply."""
 
-import math
 import os
 import sys
 import textwrap
@@ -16,6 +15,7 @@ sys.path.insert(0, ROOT)
 
 from meas.drift import TARGET_HZ, best_code, error_pct  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
+from model.records import rows  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -27,23 +27,10 @@ DPI = 100
 def numbers(path, header):
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} does not exist")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if not lines or lines[0] != ",".join(header):
-        raise MeasurementError(f"{path} does not begin with the header {','.join(header)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        try:
-            values = [float(field) for field in fields]
-            if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-                raise ValueError
-            rows.append(values)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} is not a line of {len(header)} numbers: {line}")
-    if not rows:
+    parsed = rows(path, header)
+    if not parsed:
         raise MeasurementError(f"{path} holds no point")
-    return rows
+    return parsed
 
 
 def model(records, corner):

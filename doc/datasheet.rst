@@ -1,0 +1,546 @@
+BEDRO 32.768 kHz relaxation oscillator
+======================================
+
+BEDRO is a 32.768 kHz relaxation oscillator for an always-on sleep timer, on IHP SG13G2 with
+sg13_lv devices. A beta-multiplier reference sets a current of about 100 nA. One copy (ithr) flows
+through R2 and sets the threshold vth, and an equal copy (ichg) charges one of two timing
+capacitors until its comparator sees it cross vth. A NOR SR latch then swaps the capacitors, so each
+half period is::
+
+    t_half = R2 C(code) ithr / ichg + td(code, vdd, T)
+
+where td is the delay of the comparator, the latch and its buffers. The current cancels, so the
+frequency depends on R2 C, on the copy ratio and on td. A 5-bit trim adds capacitance to both timing
+capacitors. The start-up logic bedro_ready counts the first edges after reset, raises ready and
+gates the clock so that clk shows only whole periods.
+
+Every figure below is tagged with its view and its run. "Extracted" means bedro_comparator and
+bedro_mirror as extracted from their drawn layouts, with the other leaves as schematics, which is
+the default view of ``signoff/bedro.toml``. "Schematic" means every leaf as its schematic. "Model"
+means the real-number model ``model/bedro.sv`` with coefficients from block simulations at the named
+corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
+1.32 V, 70 C, bcs passives).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - en
+     - input
+     - High runs the oscillator. Low stops it, clears both timing capacitors, holds clk and ready
+       low and cuts the current to leakage.
+   * - trim0 to trim4
+     - input
+     - Static trim code. Bit k adds 2^k units of 2 % of Cmin to each timing capacitor, so a higher
+       code lowers the frequency. The nominal code is 13.
+   * - clk
+     - output
+     - 32.768 kHz after trim, rail to rail. Low while disabled and until ready. Its first rising
+       edge is the seventh rising edge of the latch after reset is released.
+   * - ready
+     - output
+     - Rises on the sixth rising edge of the latch after reset is released.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+   * - Supply vdd
+     - 1.08 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 70 C
+   * - Load on clk and ready
+     - 
+     - one kit flip-flop input and 10 fF
+
+Frequency and trim
+------------------
+
+The table gives the untrimmed frequency at codes 0, 13 and 31 on the whole circuit at each
+corner's own supply and temperature, with the model beside it. Both come from the model bench of
+``make model-records`` on revision 7e107aa (extracted view for the transistors, model with
+coefficients of the same corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code 0, transistors
+     - 40.653 kHz
+     - 33.758 kHz
+     - 49.094 kHz
+   * - Code 13, transistors
+     - 32.784 kHz
+     - 27.209 kHz
+     - 39.693 kHz
+   * - Code 31, transistors
+     - 25.861 kHz
+     - 21.455 kHz
+     - 31.364 kHz
+   * - Model against transistors, worst of the three codes (row model_agreement, within 1 %)
+     - +0.013 %
+     - -0.013 %
+     - -0.032 %
+   * - td at code 13, comparator runs of the model bench
+     - 1.222 us
+     - 1.507 us
+     - 1.073 us
+   * - Duty cycle at code 13, transistors
+     - 50.00 %
+     - 50.00 %
+     - 50.00 %
+
+The trim step is about 1.5 % of the period per code, and the span from code 13 is +23.6 to +24.2 %
+(code 0) and -21.0 to -21.2 % (code 31) at 1.2 V and 27 C on the model of every corner, against the
+18 % that the trim rows require.
+
+The next table holds the trimmed oscillator from the model sweeps of the same run: the best code at
+1.2 V and 27 C, its error, and with that code held the change over 0 to 70 C at 1.2 V, over 1.08 to
+1.32 V at 27 C, and the worst error from 32.768 kHz over the whole grid of supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Best code at 1.2 V, 27 C
+     - 13
+     - 2
+     - 28
+   * - Its error from 32.768 kHz
+     - +0.06 %
+     - -0.53 %
+     - -0.28 %
+   * - Change over 0 to 70 C, 1.2 V
+     - -0.25 %
+     - -0.14 %
+     - -0.68 %
+   * - Change over 1.08 to 1.32 V, 27 C
+     - -0.04 %
+     - -0.03 %
+     - -0.05 %
+   * - Worst error over 0 to 70 C and 1.08 to 1.32 V
+     - -0.26 %
+     - -0.69 %
+     - -1.00 %
+
+The trim and line benches of CI find the best code on transistors at every corner (13, 2 and 28 on
+the extracted view in the CI run of revision 9a3f7e7, before the start-up logic was placed, which
+does not change the period). ss_cold lands on code 2, so only two codes of margin remain below it.
+
+Error budget
+------------
+
+The untrimmed error at code 13 is split into three parts at each corner's own supply and
+temperature. The RC part is the change of the ramp R2 C ithr/ichg from its tt value, the delay part
+the change of td from its tt value, and the centring the error of tt itself. The parts multiply to
+the total. The offset part is the spread from the input offsets of the two comparators, each of
+which moves its half period by Vos over the ramp slope. It uses the offset sigma of 2.83 mV from
+the offset bench (30 samples, extracted, CI run of revision 9a3f7e7; the comparator and its bias
+are unchanged since). The ramp and td come from the model's coefficients (``make model-records``,
+revision 7e107aa), the slope from vth over the ramp time.
+
+.. list-table:: Before trim, code 13
+   :header-rows: 1
+
+   * - Part (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ramp R2 C ithr/ichg
+     - 14.03 us
+     - 16.87 us
+     - 11.53 us
+   * - td
+     - 1.22 us
+     - 1.51 us
+     - 1.07 us
+   * - RC spread
+     - 0.00 %
+     - -15.71 %
+     - +19.63 %
+   * - Comparator delay
+     - 0.00 %
+     - -1.55 %
+     - +1.19 %
+   * - Centring
+     - +0.06 %
+     - +0.06 %
+     - +0.06 %
+   * - Total
+     - +0.06 %
+     - -16.97 %
+     - +21.13 %
+   * - Offset, 1 sigma
+     - 0.64 %
+     - 0.73 %
+     - 0.53 %
+   * - Offset, 3 sigma
+     - 1.91 %
+     - 2.19 %
+     - 1.58 %
+
+The offset part alone, 0.64 % at tt, agrees with the whole-circuit mismatch bench once the copy
+ratio (0.36 %, row copy_ratio_sigma) is added in quadrature (0.73 % against @MISMATCH@).
+
+Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
+remains is the quantization of the trim, the drift of the oscillator over supply and temperature,
+and the change of the offset's share with temperature. vth follows the PTAT reference from about
+0.26 V at 0 C to 0.33 V at 70 C while the offset stays, so the offset moves less of the period when
+hot. That last row assumes an offset constant over temperature, which the model does not check.
+
+.. list-table:: After trim at 1.2 V and 27 C
+   :header-rows: 1
+
+   * - Part (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Quantization, error of the best code
+     - +0.06 %
+     - -0.53 %
+     - -0.28 %
+   * - Temperature, 0 to 70 C
+     - -0.25 %
+     - -0.14 %
+     - -0.68 %
+   * - Supply, 1.08 to 1.32 V
+     - -0.04 %
+     - -0.03 %
+     - -0.05 %
+   * - Offset share, 3 sigma, 0 C and 70 C
+     - +0.18 %, -0.25 %
+     - +0.19 %, -0.24 %
+     - +0.18 %, -0.27 %
+
+Trim procedure
+--------------
+
+The period is close to linear in the trim code, because each code adds the same unit of
+capacitance and td grows only slowly with the ramp time. On the model of every corner (``make
+model-records``, revision 7e107aa, 1.2 V and 27 C) the period departs from the straight line
+through codes 0 and 31 by at most 0.22 of a code step, and one step is 1.47 to 1.50 % of the period
+at code 13.
+
+The trim is made at 1.2 V and 27 C with the part enabled and ready high, counting clk against a
+reference clock over enough periods that the count resolves 0.1 % (for example 1024 periods against
+a 1 MHz reference).
+
+1. Set code 0 and measure the period T0, then set code 31 and measure T31.
+2. Take the step s = (T31 - T0) / 31 and the code n = round((30.518 us - T0) / s), limited to 0
+   to 31.
+3. Program n. A third measurement at n, with a move of one code toward the target where the
+   neighbour lies closer, takes up any step that is not uniform.
+
+A tester that can afford one measurement only sets code 13, measures T13 and programs
+n = 13 + round((30.518 us / T13 - 1) / 0.0149), using the step of the tt model. On the model of
+each corner both procedures give the best code (13, 2 and 28 at tt, ss_cold and ff_hot), with the
+errors of the table above. Mismatch moves the period of a part by 0.7 % (1 sigma), about half a
+step, so the one-point procedure should be followed by the check of step 3.
+
+Start-up and ready
+------------------
+
+The internal reset rst_n is run and bias_ok, where bias_ok rises once the reference current is up.
+While rst_n is low the latch holds q low, both timing capacitors are cleared and bedro_ready is
+cleared. After the release C2 ramps first, so the first rising edge of q comes a half period later.
+Two edges pass the reset synchroniser and four more are counted, so ready rises on the sixth rising
+edge of q and clk follows q from the seventh. ready therefore comes 5.5 periods after the release
+and the first clk edge 6.5 periods after it, and clk shows only whole periods.
+
+.. list-table:: Start-up with en tied to the supply, 100 us ramp from zero, code 13
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ready rises
+     - 224.3 us
+     - 270.0 us
+     - 177.7 us
+   * - First valid clk edge (row startup_time, at most 1000 us)
+     - 254.8 us
+     - 306.7 us
+     - 202.9 us
+
+These come from the startup bench, ``signoff sim signoff/bedro.toml startup`` at each corner, on
+revision 7e107aa at ss_cold and ff_hot and on fcea690 at tt, whose circuit is the same. A valid edge is one after which every period lies within 1 % of the settled
+period. On a 100 us ramp the reference releases the reset about 56 us after the ramp starts at tt
+(224.3 us less 5.5 periods of 30.5 us).
+
+@SLOWRAMP@
+
+Enable
+------
+
+en reaches the reference and the latch through run = en or gate, which bedro_ready drives, where
+gate is the clock-gate latch. It takes ready and en while q is low. en falling while clk is low
+closes the gate, so the next rising edge of q does not reach clk, and stops the oscillator at once:
+the reference turns off, the latch is held in reset with q low, both capacitors are cleared and
+ready falls. en falling while clk is high lets that high phase finish. The gate latch is closed then
+and holds run high, and the oscillator stops when q falls at the end of the phase. A pulse of en low
+that ends before that high phase does has no effect. A pulse of en low of any other length resets
+the oscillator and the logic. When en returns, the reference restarts, and ready and clk follow the
+sequence above. Before ready, clk stays low, so en falling then cuts no clk pulse either.
+
+en is asynchronous to the oscillator, so one window remains: en falling within the set-up time of
+the gate latch before q rises can leave a short clk pulse. With the first form of run (en or clk)
+the design review found that window to be 0.35 ns wide at tt and 0.7 ns at ss_cold, with pulses of
+0.4 to 1 ns that toggled the load flip-flop. In its scratch runs of the present form at ss_cold, two
+points 0.1 ns apart gave partial pulses of 0.24 and 0.91 V, and the load flip-flop did not toggle.
+These are scratch transients of the review, outside the committed benches. A system that must never
+see a short pulse should drop en only after a falling edge of clk, or ignore clk once it has dropped
+en.
+
+The logic testbench drops en early and late in a clk high phase, 1 ps before clk falls, in a clk
+low phase, 1 ps before q rises, before ready in both phases of q and while the reference starts,
+and raises it again after less than a half period at seven phases. It found no clk pulse shorter
+than the q phase it follows. Of its 5336 checks none failed, and no output was unknown after reset
+(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision 7e107aa,
+model with the committed tt coefficients).
+
+Supply current
+--------------
+
+The supply current is averaged over whole periods at code 13, with the load flip-flop on a supply
+of its own. The disabled current is taken from a transient with en held low, between 80 and 100 us.
+Both come from ``make corner-records`` on revision 7e107aa, extracted view. The specification sets
+1.2 uA at the typical corner (row supply_current), and the design budgets 10 nA with en low at tt
+(own row disabled_current). Neither row applies at ss_cold or ff_hot, so those columns are recorded
+only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current, en high
+     - 0.648 uA
+     - 0.487 uA
+     - 1.108 uA
+   * - Supply current, en low
+     - 7.2 nA
+     - no figure, see below
+     - 158 nA
+
+At ss_cold the disabled deck stops because its operating point does not converge with everything
+off, so no figure was taken there. At ff_hot the disabled current is the subthreshold leakage of
+the reference, the copies and the kit cells of the logic at 70 C, twenty times the tt figure.
+At tt a scratch operating point of each leaf on a supply of its own gave 3.2 nA for the logic,
+3.2 nA for bedro_bias (1.5 nA of it the leakage of the two tail sinks, drawn through its pull-ups),
+0.3 nA for the latch and 0.04 nA for each comparator (``doc/failures/disabled-current-logic.md``).
+
+Area
+----
+
+The comparator and the mirror are drawn (``make layout``). The other leaves have no layout yet,
+so their area is estimated from the device areas of their schematics: MIM capacitors at 1.1 times
+their plate area, rppd resistors at twice their body area for the spacing between strips, and
+MOS devices at 2.5 times their gate area, as the drawn mirror came out at 2.3 times. The start-up
+logic is counted at its cell area over a placement density of 0.6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source
+     - Area
+   * - bedro_comparator (two placed)
+     - drawn, 13.68 x 45.83 um
+     - 2 x 627 um2
+   * - bedro_mirror
+     - drawn, 38.66 x 54.03 um
+     - 2089 um2
+   * - bedro_timing
+     - estimate, 9231 um2 of MIM, 2940 um2 of rppd
+     - 16030 um2
+   * - bedro_bias
+     - estimate, 827 um2 of gate, 700 um2 of rppd, 100 um2 of MIM
+     - 3580 um2
+   * - bedro_latch
+     - estimate
+     - 200 um2
+   * - bedro_ready
+     - 385 um2 of kit cells after synthesis
+     - 640 um2
+   * - Sum
+     - 
+     - 23790 um2
+   * - Macro, with 25 % for top-level wiring, guard rings and pins
+     - estimate
+     - 0.030 mm2 (about 175 x 170 um)
+
+The timing capacitors and R2 take two thirds of the macro. The stock OpenROAD flow places and routes
+bedro_ready on its own in a die of 100.8 x 100.8 um, because the platform's power grid needs a core
+at least 54 um wide. That block is a check of the logic's timing and routing, not its placement in
+the macro.
+
+Model
+-----
+
+``model/bedro.sv`` holds the real-number model: a core module, bedro_core, with the period
+equation above, and a top module, bedro, with the same pins as the macro (vdd and temperature as
+real inputs) around the RTL of bedro_ready. Each half period is sampled at its start, so a change of
+code, supply or temperature takes effect from the next half period. Parameters VOS_A and VOS_B add
+a comparator offset to each half, which moves the duty cycle and the frequency as described in the
+error budget. With both at zero the duty cycle is 50 %.
+
+.. list-table:: Coefficients, written by ``model/coefficients.py`` for each corner
+   :header-rows: 1
+
+   * - Coefficient
+     - Block simulation
+   * - R2(T), as R2(27 C) and a quadratic temperature coefficient
+     - operating point of bedro_bias, bedro_mirror and bedro_timing at 0, 27 and 70 C: vth over ithr
+   * - ithr/ichg and ithr on 1.08, 1.2, 1.32 V by 0, 27, 70 C
+     - the same operating points, ichg held at its node's mean voltage during a ramp
+   * - C(code) for every code
+     - a ramp of each code in bedro_timing, fed by the mirror and loaded by both comparators, started
+       from a swap after c2 has charged, as in the oscillator
+   * - td(code) at the corner, td(13) on the grid
+     - comparator b setting and comparator a resetting bedro_latch on ramps through 1 kohm at each
+       code's slope
+   * - bias start time
+     - en raised on bedro_bias with the supply settled
+
+The model bench runs those simulations at the corner, the model in Icarus and the whole circuit on
+transistors at codes 0, 13 and 31, and prints the worst error (row model_agreement, within 1 % at
+every corner) and td at code 13. A copy of the tt coefficients is committed as
+``model/bedro_coefficients.svh`` for the logic testbench (``make coefficients``). Quantities between
+the grid points are interpolated quadratically in supply and temperature.
+
+Start-up logic
+--------------
+
+bedro_ready is synthesisable SystemVerilog (``logic/bedro_ready.sv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - q
+     - input
+     - latch output, the raw clock
+   * - rst_n
+     - input
+     - run and bias_ok, from bedro_latch
+   * - en
+     - input
+     - the macro's enable
+   * - ready
+     - output
+     - high from the sixth rising edge of q after rst_n rises
+   * - clk
+     - output
+     - q and the gate latch, first high on the seventh rising edge of q
+   * - run
+     - output
+     - en or gate, the enable of bedro_bias and bedro_latch
+
+rst_n low clears the two-stage synchroniser, the two-bit count, ready and the gate latch at once.
+The latch is open while q is low and takes ready and en, so the gate only changes while q is low and
+clk passes whole high phases. The kit's clock-gate cells are dont_use in the flow, so the gate is a plain latch and an
+AND gate.
+
+Yosys maps the RTL to 19 kit cells (five sg13g2_dfrbpq_1, one sg13g2_dlhq_1, a tie cell, 385 um2), and
+``logic/spice.py`` writes that netlist as the SPICE subcircuit that the transistor-level top
+level uses at every corner. The routed block below adds 9 clock buffers, a clock inverter and 5
+repair buffers that the transistor runs do not hold.
+
+``logic/flow.sh`` runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a
+5 % derate on cell and net delays (``signoff sim signoff/bedro.toml flow`` on the revision that
+follows 7e107aa, with the gate latch taking ready and en).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Value
+   * - Worst setup slack, slow corner (logic_setup_slack)
+     - 15257.6 ns
+   * - Worst hold slack, fast corner (logic_hold_slack)
+     - 0.139 ns
+   * - Detailed-route violations (logic_route)
+     - 0
+   * - Cells after routing, without fill
+     - 33, 530 um2
+
+The flow does not time the gating check of the AND gate. The gate latch is transparent only while q
+is low, so the gate output can change only then, one latch delay after q falls. The rst_n input is
+a false path, because q is held low by the same reset and its first rising edge comes a half period
+after the release. en and run are false paths to the analog enable.
+
+Records
+-------
+
+The runs below are too long for CI and are made by make targets. Their results are recorded here,
+failures included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Target
+     - View, revision
+     - Result
+   * - ``make allcodes``: every trim code on the whole circuit at tt, 1.2 V and 27 C
+     - extracted, 7e107aa
+     - Frequency falls with every code, from 40.653 kHz at code 0 to 25.861 kHz at code 31. The
+       step lies between 1.14 and 1.80 % of the frequency. The span from code 13 is +24.00 % and
+       -21.12 %, the best code is 13 at +0.05 %, and the tt model agrees with every code within
+       0.013 %.
+   * - ``make model-records``: the model over every code, 1.08 to 1.32 V in 30 mV steps and 0 to
+       70 C, at each corner
+     - model, 7e107aa
+     - Frequency falls with code at every supply and temperature of every corner. The trimmed
+       figures are in the tables above. With the best code held, the worst error over the grid is
+       -0.26 % at tt, -0.69 % at ss_cold and -1.00 % at ff_hot.
+   * - ``make mismatch200``: 200 fixed-seed mismatch samples of the whole circuit at tt, code 13
+     - extracted, 7e107aa
+     - @MISMATCHRESULT@
+   * - ``make corner-records``: supply current with en high and low, and a 1 ms supply ramp, at
+       every corner
+     - extracted, 7e107aa
+     - Recorded under supply current and start-up. The disabled deck does not converge at ss_cold.
+
+Plots
+-----
+
+``make plots`` writes the three plots below from the model records and the all-codes run
+(``model/plots.py``). They are generated files, and each names its source in a footnote.
+
+.. image:: frequency_code.png
+.. image:: frequency_temperature.png
+.. image:: frequency_supply.png
+
+The drawn cells are pictured in ``bedro_comparator.png`` and ``bedro_mirror.png`` (``make
+pictures``).
+
+.. image:: bedro_comparator.png
+.. image:: bedro_mirror.png

@@ -13,8 +13,14 @@ lengthen it, so no gate after the latch can finish a high phase that the latch h
 
 ## Fix
 
-bedro_ready drives run = en or clk, which enables bedro_bias and bedro_latch in place of en. en
-falling while clk is high now stops the oscillator when q falls at the end of that high phase, and
-en falling while clk is low stops it at once. A pulse of en low that ends before the high phase does
-is not seen. The logic testbench drops en early and late in a clk high phase and checks that every
-clk high pulse lasts the whole q high phase.
+bedro_ready drives run, which enables bedro_bias and bedro_latch in place of en. The first fix was
+run = en or clk. The design review then found, in scratch transients of the whole circuit, that en
+falling 0.35 to 0.65 ns before q rose at tt (1.2 to 1.8 ns at ss_cold) still gave clk pulses of 0.4
+to 1 ns: run fell, clk rose and held run up again, and the reset then ended the pulse.
+
+The gate latch now takes ready and en, and run = en or the gate. en falling while q is low closes
+the gate before the next rising edge of q, so that edge never reaches clk, and run falls with the
+gate. en falling while the gate is open and q is high leaves the latch closed, so run stays high and
+the oscillator stops when q falls at the end of that high phase. Only en falling within the set-up
+window of the gate latch before q rises is left. The logic testbench drops en early and late in a
+clk high phase and checks that every clk high pulse lasts the whole q high phase.

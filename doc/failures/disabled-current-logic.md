@@ -2,9 +2,9 @@
 
 ## Failure
 
-With bedro_ready in the top level, the disabled bench drew 10.03 nA at tt on the schematics
-(`signoff sim signoff/bedro.toml disabled --corner tt`), against the 10 nA of the disabled_current
-row. Before the logic was placed the extracted core drew 6.8 nA.
+With bedro_ready in the top level, the disabled bench drew 10.03 nA at tt
+(`signoff sim signoff/bedro.toml disabled --corner tt`, extracted comparator and mirror), against
+the 10 nA of the disabled_current row. Before the logic was placed the extracted core drew 6.8 nA.
 
 ## Cause
 
@@ -28,5 +28,7 @@ so each comparator drew twice the sink leakage.
 ## Fix
 
 Two PMOS switches (0.3u/1u) in bedro_bias pull ibias1 and ibias2 to vdd while en is low. M9 and M10
-are then off, and only the sink leakage flows. In the same scratch deck each comparator draws
-0.04 nA. The disabled bench gives 7.18 nA at tt on the schematics.
+are then off, and only the sink leakage flows, through the pull-ups. In the same scratch deck each
+comparator draws 0.04 nA and bedro_bias 3.2 nA, 6.9 nA in all. The disabled bench gives 7.18 nA at
+tt (`signoff sim signoff/bedro.toml disabled --corner tt` on revision fcea690, extracted comparator
+and mirror).
