@@ -14,7 +14,9 @@ frequency depends on R2 C, on the copy ratio and on td. A 5-bit trim adds capaci
 capacitors. The start-up logic bedro_ready counts the first edges after reset, raises ready and
 gates the clock so that clk shows only whole periods.
 
-Every figure below is tagged with its view and its run. "Extracted" means bedro_comparator and
+Every figure below is tagged with its view and its run. Runs of revisions fcea690 and 7e107aa
+used the first form of the enable path (run = en or clk, see Enable). Revision 3dfe06e changed only
+that path, so the oscillator, the start-up with en high and the model are the same in all three. "Extracted" means bedro_comparator and
 bedro_mirror as extracted from their drawn layouts, with the other leaves as schematics, which is
 the default view of ``signoff/bedro.toml``. "Schematic" means every leaf as its schematic. "Model"
 means the real-number model ``model/bedro.sv`` with coefficients from block simulations at the named
@@ -157,8 +159,8 @@ temperature. The RC part is the change of the ramp R2 C ithr/ichg from its tt va
 the change of td from its tt value, and the centring the error of tt itself. The parts multiply to
 the total. The offset part is the spread from the input offsets of the two comparators, each of
 which moves its half period by Vos over the ramp slope. It uses the offset sigma of 2.83 mV from
-the offset bench (30 samples, extracted, CI run of revision 9a3f7e7; the comparator and its bias
-are unchanged since). The ramp and td come from the model's coefficients (``make model-records``,
+the offset bench (30 samples, extracted, CI run of revision 9a3f7e7), since the comparator and its
+bias have not changed. The ramp and td come from the model's coefficients (``make model-records``,
 revision 7e107aa), the slope from vth over the ramp time.
 
 .. list-table:: Before trim, code 13
@@ -290,7 +292,39 @@ revision 7e107aa at ss_cold and ff_hot and on fcea690 at tt, whose circuit is th
 period. On a 100 us ramp the reference releases the reset about 56 us after the ramp starts at tt
 (224.3 us less 5.5 periods of 30.5 us).
 
-@SLOWRAMP@
+On a slow ramp the reference and the oscillator start well below the operating range. The slow-ramp
+bench raises the supply from zero to its corner value over 1 ms with en tied to it, and reads the
+supply at the rise of bias_ok, at the first rising edge of q and at the rise of ready
+(``make corner-records``, revision 7e107aa, extracted view, code 13).
+
+.. list-table:: Start-up on a 1 ms ramp
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply at the rise of bias_ok
+     - 0.49 V
+     - 0.55 V
+     - @FFBIAS@
+   * - Supply at the first rising edge of q
+     - 0.51 V
+     - 0.58 V
+     - @FFQ@
+   * - Supply at the rise of ready
+     - 0.70 V
+     - 0.78 V
+     - @FFREADY@
+   * - Time of the rise of ready
+     - 583 us
+     - 720 us
+     - @FFREADYUS@
+
+ready therefore rises while the supply is still far below 1.08 V on such a ramp, and the periods
+counted before it run at a low supply. ready says that the oscillator has started and that clk will
+show whole periods, not that the supply is in range, so a system must also hold its own power-on
+reset until the supply is good. @FFNOTE@
 
 Enable
 ------
@@ -318,7 +352,7 @@ The logic testbench drops en early and late in a clk high phase, 1 ps before clk
 low phase, 1 ps before q rises, before ready in both phases of q and while the reference starts,
 and raises it again after less than a half period at seven phases. It found no clk pulse shorter
 than the q phase it follows. Of its 5336 checks none failed, and no output was unknown after reset
-(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision 7e107aa,
+(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision 3dfe06e,
 model with the committed tt coefficients).
 
 Supply current
@@ -474,8 +508,7 @@ level uses at every corner. The routed block below adds 9 clock buffers, a clock
 repair buffers that the transistor runs do not hold.
 
 ``logic/flow.sh`` runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a
-5 % derate on cell and net delays (``signoff sim signoff/bedro.toml flow`` on the revision that
-follows 7e107aa, with the gate latch taking ready and en).
+5 % derate on cell and net delays (``signoff sim signoff/bedro.toml flow`` on revision 3dfe06e).
 
 .. list-table::
    :header-rows: 1

@@ -161,7 +161,9 @@ copy of the offset bench on the extracted cells, outside CI (`doc/failures/mirro
 ## Set-up and runs
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice,
-xschem and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The last line of a
+xschem, KLayout, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make
+plots` also needs matplotlib for Python. The last line of a
 `signoff run` is its verdict: only `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -215,7 +217,10 @@ seconds of each bench and corner in the extracted-core run, from the times of th
 folders, with eight runs side by side. Each ngspice run uses one thread. The trim and line benches
 run their independent points side by side (up to four ngspice runs), so their CPU time is higher
 than their wall time. `benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on
-this revision.
+this revision. Revision 3dfe06e adds the model bench at every corner (three whole-circuit runs of
+150 us and about 80 short block runs each, about 9 CPU minutes per corner), the logic testbench
+(seconds), the flow (about a minute) and three faults, in both runs of `signoff/bedro.toml`. Their
+CPU time in a whole run was not measured before the revision was committed.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
