@@ -106,5 +106,5 @@ allcodes: netlists layout
 corner-records: netlists layout
 	signoff sim benches/records.toml current disabled slowramp --corner tt,ss_cold,ff_hot -j 6 --out runs/corner_records
 
-plots:
+plots: pictures
 	python3 model/plots.py runs/records runs/allcodes/spec/allcodes/tt/allcodes.csv doc

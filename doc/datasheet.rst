@@ -204,7 +204,7 @@ revision 7e107aa), the slope from vth over the ramp time.
      - 1.58 %
 
 The offset part alone, 0.64 % at tt, agrees with the whole-circuit mismatch bench once the copy
-ratio (0.36 %, row copy_ratio_sigma) is added in quadrature (0.73 % against @MISMATCH@).
+ratio (0.36 %, row copy_ratio_sigma) is added in quadrature (0.73 % against 0.68 % over the 200 samples of ``make mismatch200`` below).
 
 Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
 remains is the quantization of the trim, the drift of the oscillator over supply and temperature,
@@ -352,7 +352,7 @@ The logic testbench drops en early and late in a clk high phase, 1 ps before clk
 low phase, 1 ps before q rises, before ready in both phases of q and while the reference starts,
 and raises it again after less than a half period at seven phases. It found no clk pulse shorter
 than the q phase it follows. Of its 5336 checks none failed, and no output was unknown after reset
-(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision 3dfe06e,
+(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision c3688e4,
 model with the committed tt coefficients).
 
 Supply current
@@ -556,7 +556,9 @@ failures included.
        -0.26 % at tt, -0.69 % at ss_cold and -1.00 % at ff_hot.
    * - ``make mismatch200``: 200 fixed-seed mismatch samples of the whole circuit at tt, code 13
      - extracted, 7e107aa
-     - @MISMATCHRESULT@
+     - Every sample ran to the end. The frequency sigma over mean is 0.68 % (row frequency_sigma
+       holds 2 %), from 32.23 to 33.42 kHz. The duty cycle lies between 49.09 and 50.76 %, and td
+       between 0.87 and 1.60 us.
    * - ``make corner-records``: supply current with en high and low, and a 1 ms supply ramp, at
        every corner
      - extracted, 7e107aa
@@ -566,14 +568,14 @@ Plots
 -----
 
 ``make plots`` writes the three plots below from the model records and the all-codes run
-(``model/plots.py``). They are generated files, and each names its source in a footnote.
+(``model/plots.py``), and the pictures of the drawn cells from their GDS (``layout/picture.py``).
+They are generated files, and each plot names its source in a footnote.
 
 .. image:: frequency_code.png
 .. image:: frequency_temperature.png
 .. image:: frequency_supply.png
 
-The drawn cells are pictured in ``bedro_comparator.png`` and ``bedro_mirror.png`` (``make
-pictures``).
+The drawn cells, bedro_comparator and bedro_mirror:
 
 .. image:: bedro_comparator.png
 .. image:: bedro_mirror.png

@@ -27,7 +27,7 @@ none) and the bench, test or run that covers it.
      - Internal reset rst_n = en and bias_ok, with bias_ok from a current detector in bedro_bias.
        It forces q low, holds the latch inputs low and clears both timing capacitors.
      - startup bench (en tied to the supply ramp, every corner). Outside CI, en raised after the
-       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Logic testbench (``logic/bedro_tb.sv``, row logic_reset): a second macro with en high from time zero starts, raises ready on the sixth edge and shows no unknown output.
+       supply settled (``benches/bias_late_en.sp``, ``make outside``, schematic): bias_ok rose 11.6, 15.6 and 9.1 us after en and the current settled within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Logic testbench (``logic/bedro_tb.sv``, row logic_reset): a second macro with en high from time zero starts, raises ready on the sixth edge and shows no unknown output (``signoff sim signoff/bedro.toml logictb`` on revision c3688e4: 0 failures in 5336 checks, 0 unknown outputs).
    * - R2
      - A dead reference settles to leakage, and an oscillator that stops late matches its own last
        periods, so rows with only a max pass on a printed zero.
@@ -68,7 +68,8 @@ none) and the bench, test or run that covers it.
      - Two synchroniser edges and four counted edges.
      - Logic testbench (row logic_bench): ready on the sixth and the first clk edge on the seventh
        rising edge of q after every release, with en raised from low and from time zero and after
-       every restart. The planted fault ready_one_edge_early is caught by that row.
+       every restart, 0 failures in the run of revision c3688e4 named under R1. The planted fault
+       ready_one_edge_early is caught by that row.
    * - R7
      - No spare trim code at ff_hot, because td does not scale with C.
      - moderate
@@ -107,8 +108,9 @@ none) and the bench, test or run that covers it.
      - minor
      - Latch and AND gate in the RTL.
      - ``logic/flow.sh`` runs the stock flow with CORNERS = slow fast and a 5 % derate (rows
-       logic_setup_slack, logic_hold_slack and logic_route). The gate of the clock-gate latch
-       against q falling at the AND gate is not timed by the flow, see the datasheet.
+       logic_setup_slack, logic_hold_slack and logic_route): 15257.6 ns, 0.139 ns and 0
+       violations (``signoff sim signoff/bedro.toml flow`` on revision 3dfe06e). The gating check
+       of the AND gate is not timed by the flow, see the datasheet.
    * - S1
      - Switches driven from both NOR outputs. With a slow reference, C2 passes vth during reset,
        so qb falls, both steering switches conduct, C1 passes vth too, and r = s = 1 holds
@@ -127,8 +129,9 @@ none) and the bench, test or run that covers it.
      - td of the model depends on the trim code through comparator runs at each code's ramp slope
        (``model/coefficients.py``), and model_agreement prints the worst error over codes 0, 13
        and 31.
-     - Closed. Model bench, row model_agreement at every corner. The planted fault
-       top_trim_bits_swapped is caught by that row.
+     - Closed. Model bench, row model_agreement at every corner: +0.013, -0.013 and -0.032 % at
+       tt, ss_cold and ff_hot (``make model-records`` on revision 7e107aa, extracted view). td of
+       codes 0, 13 and 31 at tt is 1.162, 1.222 and 1.291 us in its comparator runs.
    * - C1
      - At ff, 1.08 V and 70 C (a crossing of the ranges) each comparator tail sink drew about 100 nA
        against 50 nA, so 6 of 30 offset samples fell outside the bench's 25 to 100 nA bias guard.

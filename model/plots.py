@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots of frequency against trim code, temperature and supply."""
+"""Datasheet plots of frequency against trim code, temperature and supply. The PNG files that it
+writes are generated, do not edit them."""
 
 import os
 import sys

@@ -15,8 +15,8 @@ xcmpb vdd vss vc2 vth ibias2 s bedro_comparator
 * latch, switch drive and clock buffer
 xlatch vdd vss r s run bias_ok q qn rstb qclk rst_n bedro_latch
 
-* start-up logic, ready and the gated clock; run holds the reference and the latch on to the end
-* of a clk high phase that en falls in
+* start-up logic, ready and the gated clock
+* run keeps the reference and the latch on until a clk high phase that en falls in has ended
 xready clk en qclk rst_n ready run vdd vss bedro_ready
 
 * estimated wire loads, 10 fF on every net between leaves

@@ -28,6 +28,7 @@ set_output_delay [expr {0.2 * $clk_period}] -clock q [get_ports ready]
 # release of rst_n needs no recovery or removal check.
 set_false_path -from [get_ports rst_n]
 
-# en and run meet the analog enable of the reference and the latch, which has no clock
+# en is asynchronous to q, and run meets the analog enable of the reference and the latch, which
+# has no clock
 set_false_path -from [get_ports en]
 set_false_path -to [get_ports run]

@@ -117,13 +117,14 @@ of `signoff/pending` open.
 | Comparator alone, open-loop gain, comparator (comparator_alone_gain, own row of bedro_comparator.toml) | at least 40 dB | extracted | 44.23 dB | 43.78 dB | 43.99 dB |
 | Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.36 % | | |
 
-Revision 7e107aa placed the start-up logic with its run path, and pulls the comparator tail
-references up while disabled. The rows that this moves were run again one bench and one corner at a
+Revisions fcea690 to c3688e4 placed the start-up logic with its run path, and pull the comparator
+tail references up while disabled. The rows that this moves were run again one bench and one corner at a
 time on the extracted view: startup_time gave 254.8, 306.7 and 202.9 us at tt, ss_cold and ff_hot
 (the first clk edge now waits for ready), disabled_current 7.2 nA and supply_current 0.648 uA at tt.
 The new rows gave model_agreement +0.013, -0.013 and -0.032 %, logic_bench and logic_reset 0 and 0,
 logic_setup_slack 15257.6 ns, logic_hold_slack 0.139 ns and logic_route 0. `doc/datasheet.rst` holds
-these figures with their runs. `signoff/pending` is empty in this revision.
+these figures with their runs. `signoff/pending` holds one item in this revision, the planted fault
+latch_pulldown_polarity, which the design no longer lets any row catch (see Planted faults).
 
 Every other row of the schematic view was met too. Its untrimmed frequencies lie 0.6 % above the
 extracted ones, because td is 0.06 to 0.10 us shorter without the extracted wiring. The two frequency_sigma figures differ by more than the spread of a 30-sample
