@@ -64,12 +64,17 @@ osc: netlists
 unit:
 	python3 -m pytest -q tests
 
-# drawn blocks, then the whole oscillator on their extracted netlists, then on the schematics
+# drawn blocks, then the whole oscillator on their extracted netlists and on the schematics side by
+# side, so that the long benches of one run fill the cores that the other leaves idle
 test: netlists layout gmid rules unit
 	signoff run signoff/bedro_comparator.toml -j $(JOBS)
 	signoff run signoff/bedro_mirror.toml -j $(JOBS)
-	signoff run signoff/bedro.toml -j $(JOBS)
-	signoff run signoff/bedro.toml -D drawn= -j $(JOBS) --out build/signoff/bedro_schematic
+	signoff run signoff/bedro.toml -j $(JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
+	signoff run signoff/bedro.toml -D drawn= -j $(JOBS) --out build/signoff/bedro_schematic \
+		> build/signoff_schematic.log 2>&1; schematic=$$?; \
+	wait $$extracted; extracted=$$?; \
+	cat build/signoff_extracted.log build/signoff_schematic.log; \
+	test $$extracted -eq 0 && test $$schematic -eq 0
 
 # typical-corner model coefficients for the logic testbench, committed as generated
 coefficients: netlists layout

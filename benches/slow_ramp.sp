@@ -11,14 +11,16 @@ bedro slow ramp: 1 ms supply ramp from zero with en tied to the supply, supply a
 set num_threads=1
 run
 
-* crossings of half the present supply
+* crossings of half the present supply, counted once the supply passes 0.3 V, because near zero
+* every node sits about half way and crosses by chance
+meas tran awake when v(vdd)=0.3 rise=1
 let half = v(vdd) / 2
 let bias_level = v(xdut.bias_ok) - half
 let q_level = v(xdut.q) - half
 let ready_level = v(ready) - half
-meas tran bias_time when bias_level=0 rise=1
-meas tran q_time when q_level=0 rise=1
-meas tran ready_time when ready_level=0 rise=1
+meas tran bias_time when bias_level=0 rise=1 from=$&awake
+meas tran q_time when q_level=0 rise=1 from=$&awake
+meas tran ready_time when ready_level=0 rise=1 from=$&awake
 meas tran vdd_bias find v(vdd) at=bias_time
 meas tran vdd_q find v(vdd) at=q_time
 meas tran vdd_ready find v(vdd) at=ready_time

@@ -382,8 +382,8 @@ only.
      - 158 nA
 
 At ss_cold the disabled deck stops because its operating point does not converge with everything
-off, so no figure was taken there. At ff_hot the disabled current is the subthreshold leakage of
-the reference, the copies and the kit cells of the logic at 70 C, twenty times the tt figure.
+off, so no figure was taken there. At ff_hot the leakage grows with the fast devices and 70 C to
+about twenty times the tt figure. Its split between the leaves was not measured there.
 At tt a scratch operating point of each leaf on a supply of its own gave 3.2 nA for the logic,
 3.2 nA for bedro_bias (1.5 nA of it the leakage of the two tail sinks, drawn through its pull-ups),
 0.3 nA for the latch and 0.04 nA for each comparator (``doc/failures/disabled-current-logic.md``).

@@ -171,7 +171,7 @@ everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make osc` | main job: builds the netlists and runs the whole circuit at the typical corner (`signoff sim signoff/bedro.toml osc --corner tt`) |
-| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml` and `signoff/bedro.toml`, and `signoff/bedro.toml` once more with `-D drawn=` on the schematics |
+| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml`, then `signoff/bedro.toml` on the extracted view and, side by side with it, once more with `-D drawn=` on the schematics. The two logs are printed one after the other. |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets: `make gmid` (gm/ID and
 Early-voltage curves), `make unit` (unit tests only), `make layout` and `make rules` (drawn cells and
@@ -218,10 +218,13 @@ seconds of each bench and corner in the extracted-core run, from the times of th
 folders, with eight runs side by side. Each ngspice run uses one thread. The trim and line benches
 run their independent points side by side (up to four ngspice runs), so their CPU time is higher
 than their wall time. `benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on
-this revision. Revision 3dfe06e adds the model bench at every corner (three whole-circuit runs of
+this revision. Revisions fcea690 to 3dfe06e add the model bench at every corner (three whole-circuit runs of
 150 us and about 80 short block runs each, about 9 CPU minutes per corner), the logic testbench
-(seconds), the flow (about a minute) and three faults, in both runs of `signoff/bedro.toml`. Their
-CPU time in a whole run was not measured before the revision was committed.
+(seconds), the flow (about a minute) and three faults, in both runs of `signoff/bedro.toml`. The
+model bench alone at tt took 182 s of wall time and 705 s of CPU time (`signoff sim` on revision
+bf44264, with the extraction of the drawn cells). The CPU time of a whole run was not measured
+before the revision was committed. To keep the wall time near 30 minutes, `make test` runs the two
+views of `signoff/bedro.toml` side by side.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|

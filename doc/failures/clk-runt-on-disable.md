@@ -19,7 +19,7 @@ falling 0.35 to 0.65 ns before q rose at tt (1.2 to 1.8 ns at ss_cold) still gav
 to 1 ns: run fell, clk rose and held run up again, and the reset then ended the pulse.
 
 The gate latch now takes ready and en, and run = en or the gate. en falling while q is low closes
-the gate before the next rising edge of q, so that edge never reaches clk, and run falls with the
+the gate before the next rising edge of q, so that edge does not reach clk, and run falls with the
 gate. en falling while the gate is open and q is high leaves the latch closed, so run stays high and
 the oscillator stops when q falls at the end of that high phase. Only en falling within the set-up
 window of the gate latch before q rises is left. The logic testbench drops en early and late in a
