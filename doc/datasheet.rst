@@ -294,8 +294,14 @@ period. On a 100 us ramp the reference releases the reset about 56 us after the 
 
 On a slow ramp the reference and the oscillator start well below the operating range. The slow-ramp
 bench raises the supply from zero to its corner value over 1 ms with en tied to it, and reads the
-supply at the rise of bias_ok, at the first rising edge of q and at the rise of ready
-(``make corner-records``, revision 7e107aa, extracted view, code 13).
+supply at the rise of bias_ok, at the first rising edge of q and at the rise of ready (extracted
+view, code 13). tt and ss_cold come from ``make corner-records`` on revision 7e107aa. Its ff_hot
+run ran out of its 40 minutes while the machine was loaded, so the bench was given 90 minutes and
+run again at ff_hot. That run took the crossings at the start of the ramp, where every node sits
+near half of a supply of a few mV, so the deck now counts crossings once the supply passes 0.3 V,
+and the ff_hot column comes from a third run with it (``signoff sim benches/records.toml slowramp
+--corner ff_hot`` on revision a93670b). The tt and ss_cold crossings of the first form already lie
+after the supply passed 0.3 V, so the change does not move them.
 
 .. list-table:: Start-up on a 1 ms ramp
    :header-rows: 1
@@ -307,24 +313,24 @@ supply at the rise of bias_ok, at the first rising edge of q and at the rise of 
    * - Supply at the rise of bias_ok
      - 0.49 V
      - 0.55 V
-     - @FFBIAS@
+     - 0.42 V
    * - Supply at the first rising edge of q
      - 0.51 V
      - 0.58 V
-     - @FFQ@
+     - 0.43 V
    * - Supply at the rise of ready
      - 0.70 V
      - 0.78 V
-     - @FFREADY@
+     - 0.61 V
    * - Time of the rise of ready
      - 583 us
      - 720 us
-     - @FFREADYUS@
+     - 464 us
 
 ready therefore rises while the supply is still far below 1.08 V on such a ramp, and the periods
 counted before it run at a low supply. ready says that the oscillator has started and that clk will
 show whole periods, not that the supply is in range, so a system must also hold its own power-on
-reset until the supply is good. @FFNOTE@
+reset until the supply is good.
 
 Enable
 ------
@@ -561,8 +567,10 @@ failures included.
        between 0.87 and 1.60 us.
    * - ``make corner-records``: supply current with en high and low, and a 1 ms supply ramp, at
        every corner
-     - extracted, 7e107aa
+     - extracted, 7e107aa and a93670b
      - Recorded under supply current and start-up. The disabled deck does not converge at ss_cold.
+       The slow ramp at ff_hot first ran out of time and then measured at the start of the ramp,
+       see start-up.
 
 Plots
 -----
