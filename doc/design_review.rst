@@ -130,7 +130,9 @@ none) and the bench, test or run that covers it.
        (``model/coefficients.py``), and model_agreement prints the worst error over codes 0, 13
        and 31.
      - Closed. Model bench, row model_agreement at every corner: +0.013, -0.013 and -0.032 % at
-       tt, ss_cold and ff_hot (``make model-records`` on revision 7e107aa, extracted view). td of
+       tt, ss_cold and ff_hot (``make model-records`` on revision 7e107aa, extracted view), and
+       -0.032 to +0.013 % (extracted) and -0.029 to +0.016 % (schematic) in the CI run of revision
+       934aaeb. td of
        codes 0, 13 and 31 at tt is 1.162, 1.222 and 1.291 us in its comparator runs.
    * - C1
      - At ff, 1.08 V and 70 C (a crossing of the ranges) each comparator tail sink drew about 100 nA
