@@ -52,25 +52,27 @@ clean:
 	rm -rf build
 
 JOBS ?= $(shell nproc)
+# each of the two views of bedro.toml, run side by side, takes half of the cores
+VIEW_JOBS := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: gmid osc unit coefficients
 gmid:
 	$(MAKE) -f sizing/gmid.mk
 
-# main job: the whole circuit at the typical corner
-osc: netlists
+# main job: the whole circuit at the typical corner, with the drawn cells' layouts that it extracts
+osc: netlists layout
 	signoff sim signoff/bedro.toml osc --corner tt
 
 unit:
 	python3 -m pytest -q tests
 
 # drawn blocks, then the whole oscillator on their extracted netlists and on the schematics side by
-# side, so that the long benches of one run fill the cores that the other leaves idle
+# side on half of the cores each, so that no more ngspice runs than cores go at once
 test: netlists layout gmid rules unit
 	signoff run signoff/bedro_comparator.toml -j $(JOBS)
 	signoff run signoff/bedro_mirror.toml -j $(JOBS)
-	signoff run signoff/bedro.toml -j $(JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
-	signoff run signoff/bedro.toml -D drawn= -j $(JOBS) --out build/signoff/bedro_schematic \
+	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
+	signoff run signoff/bedro.toml -D drawn= -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
 		> build/signoff_schematic.log 2>&1; schematic=$$?; \
 	wait $$extracted; extracted=$$?; \
 	cat build/signoff_extracted.log build/signoff_schematic.log; \

@@ -1,20 +1,26 @@
-bedro disabled: supply current with en held low, taken from a transient
-.param code=13 enabled=0 vstart={vdd} tramp=1n
+bedro disabled: supply current once en has stopped the running oscillator, taken from a transient
+.param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/steady.ic
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.ic v(div)=0 v(divn)=1.2
-.option method=gear reltol=1e-5 trtol=1
+* the oscillator's tolerances, because the run passes the last edges before the stop
+.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15
 .save i(vsupply) v(clk)
-.tran 0.1u 100u
+.tran 100n 200u
 
 .control
 set num_threads=1
 run
-meas tran idd_avg avg i(vsupply) from=80u to=100u
-meas tran clk_max max v(clk) from=10u to=100u
+
+* clk high at the start shows a running oscillator; the current must have settled in the last 40 us
+meas tran clk_start max v(clk) from=0 to=1u
+meas tran clk_late max v(clk) from=100u to=200u
+meas tran idd_early avg i(vsupply) from=160u to=180u
+meas tran idd_avg avg i(vsupply) from=180u to=200u
 let idd_na = -1e9 * idd_avg
-if clk_max < 0.1
+let change = abs(idd_early / idd_avg - 1)
+if (clk_start > 0.5) & (clk_late < 0.1) & (change < 0.05)
   echo "idd_na = $&idd_na"
 end
 .endc

@@ -38,8 +38,7 @@ set timing_capacitance = "$&capacitance"
 setplot op1
 let trip = dc1.trip
 
-* ramp time at this corner stands in for the half period, so td is left out and the jitter reads
-* about 8 % high at tt
+* ramp time at this corner
 let chalf = $timing_capacitance
 let thalf = chalf * vthreshold / ichg
 
@@ -64,8 +63,26 @@ let ramp_noise = sqrt(current_density * thalf / 2) / chalf
 
 let total = sqrt(vth_noise^2 + ramp_noise^2 + comparator_noise^2)
 let slope = ichg / chalf
-let jitter = 100 * sqrt(2) * (total / slope) / (2 * thalf)
-if (trip > 0) & (ichg > 50n) & (ichg < 200n) & (gain > 10) & (chalf > 2p) & (chalf < 10p)
+
+* comparator delay on a ramp of this slope, held 0.1 V below the trip point first because the
+* comparator tracks the slow ramp below that; the half period is the ramp time plus this delay
+let hold = 2u
+let ramp_low = trip - 0.1
+let ramp_high = trip + 0.1
+let ramp_end = hold + 0.2 / slope
+let crossing = hold + 0.1 / slope
+let output_half = dc1.half
+set output_half = "$&output_half"
+alter @vinp[pwl] = [ 0 $&ramp_low $&hold $&ramp_low $&ramp_end $&ramp_high ]
+tran 20n $&ramp_end
+let output_rise = -1
+meas tran output_rise when v(out)=$output_half rise=1
+set output_rise = "$&output_rise"
+setplot op1
+let delay = $output_rise - crossing
+
+let jitter = 100 * sqrt(2) * (total / slope) / (2 * (thalf + delay))
+if (trip > 0) & (delay > 0) & (delay < thalf) & (ichg > 50n) & (ichg < 200n) & (gain > 10) & (chalf > 2p) & (chalf < 10p)
   let vth_uv = 1e6 * vth_noise
   let ramp_uv = 1e6 * ramp_noise
   let comparator_uv = 1e6 * comparator_noise
@@ -76,6 +93,8 @@ if (trip > 0) & (ichg > 50n) & (ichg < 200n) & (gain > 10) & (chalf > 2p) & (cha
   let thalf_us = 1e6 * thalf
   echo "chalf_pf = $&chalf_pf"
   echo "thalf_us = $&thalf_us"
+  let td_us = 1e6 * delay
+  echo "td_us = $&td_us"
   echo "jitter_pct = $&jitter"
 end
 .endc

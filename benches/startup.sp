@@ -1,23 +1,39 @@
 bedro startup: 100 us supply ramp from zero with en tied to the supply, first valid clock edge and ready
-.param code=13 enabled=1 vstart=0 tramp=100u
+.param code=13 enabled=1 vstart=0 endrop=1 tramp=100u
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* tolerances scaled to the nanoampere branches, because with the defaults (1 pA, 1 uV) a mismatch
-* sample stopped with 'timestep too small' at a latch flip
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
-.save v(clk) v(ready) v(xdut.qclk) v(xdut.rst_n)
+* tolerances scaled to the nanoampere branches and femtofarad nodes, because with the default
+* tolerances (1 pA, 1 uV, 10 fC) mismatch samples stopped with 'timestep too small' at a latch flip
+.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15
+.save v(clk) v(ready)
 .tran 200n 1.2m uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* The run ends ten and a half periods after the first clk edge, which leaves the measurement its
+* eight settled periods after the first valid edge with two to spare. A start that never raises
+* ready or clk runs to 1.2 ms.
+stop when time > 100u
 run
+delete all
+stop when v(ready) > 0.5
+resume
+let ready_time = time[length(time) - 1]
+delete all
+stop when v(clk) > 0.5
+resume
+let clk_time = time[length(time) - 1]
+delete all
+let finish = clk_time + 10.5 * (clk_time - ready_time)
+stop when time > $&finish
+resume
+
 let clk = v(clk)
 let ready = v(ready)
-let qclk = v(xdut.qclk)
-let rst_n = v(xdut.rst_n)
-wrdata startup.dat clk ready qclk rst_n
+wrdata startup.dat clk ready
 .endc
 .end

@@ -12,15 +12,20 @@ sys.path.insert(0, os.getcwd())
 from meas import drift, osc  # noqa: E402
 from meas.waveform import MeasurementError  # noqa: E402
 
-DECK = "benches/osc.sp"
+DECK = "benches/period.sp"
 NOMINAL_CODE = 13
 SEARCH_RUNS = 6
+# ngspice runs at once, so that two benches side by side stay within the cores
+WORKERS = 1
 SPAN_CODES = (0, 31)
+# the deck stops just past its second rising clk edge, so a run must only reach this time
+EARLIEST_END = 20e-6
 
 
 class Options:
     def __init__(self, file, stop, vdd):
         self.file, self.stop, self.vdd = file, stop, vdd
+        self.periods = 1
 
 
 def corner_header(temp, vdd):
@@ -43,10 +48,9 @@ def project_text(path):
 def bench_body(code):
     body = project_text(DECK).split("\n", 1)[1].replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     body, codes = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", body)
-    stop = re.search(r"(?m)^\.param .*\bstop=(\d+)u\b", body)
-    if codes != 1 or not stop or "$ROOT" in body:
-        raise MeasurementError(f"{DECK} has no single .param code line, no stop time in us, or an unread include")
-    return body, float(stop.group(1)) * 1e-6
+    if codes != 1 or "$ROOT" in body:
+        raise MeasurementError(f"{DECK} has no single .param code line, or an unread include")
+    return body
 
 
 def run_deck(name, title, temp, vdd, body):
@@ -65,80 +69,77 @@ def run_deck(name, title, temp, vdd, body):
 
 
 def frequency(name, code, temp, vdd):
-    body, stop = bench_body(code)
+    body = bench_body(code)
     folder, status = run_deck(name, f"bedro trim point {name}: code {code}, {temp} C, {vdd} V", temp, vdd, body)
     if status:
         raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
-    figures = dict(osc.measure(Options(os.path.join(folder, "osc.dat"), stop, vdd)))
+    figures = dict(osc.measure(Options(os.path.join(folder, "osc.dat"), EARLIEST_END, vdd)))
     return 1e3 * figures["freq_khz"], 1e-6 * figures["td_us"]
 
 
-def search(temp, vdd):
-    """Simulates codes from the prediction outward until the error changes sign; returns the best code
-    and every frequency simulated, by code."""
-    frequencies = {}
-    delay = None
-
-    def visit(code):
-        nonlocal delay
-        if code not in frequencies:
-            frequencies[code], measured_delay = frequency(f"code{code}_{temp}C_{vdd}V", code, temp, vdd)
-            delay = delay or measured_delay
-
-    visit(NOMINAL_CODE)
-    code = drift.predicted_code(1 / frequencies[NOMINAL_CODE], NOMINAL_CODE, delay)
+def search(temp, vdd, frequencies, delays, start):
+    """Simulates codes from start toward the target until a code lies within half a step of it or
+    the error changes sign; returns the best code. frequencies and delays hold every code simulated
+    at this point and are filled in."""
+    code = start
     for _ in range(SEARCH_RUNS):
-        visit(code)
+        if code not in frequencies:
+            frequencies[code], delays[code] = frequency(f"code{code}_{temp:g}C_{vdd}V", code, temp, vdd)
         error = drift.error_pct(frequencies[code])
+        if abs(error) <= drift.half_step_pct(1 / frequencies[code], code, delays[code]):
+            break
         neighbour = code + 1 if error > 0 else code - 1
         if not 0 <= neighbour <= 31:
             break
-        if neighbour in frequencies:
-            if drift.error_pct(frequencies[neighbour]) * error <= 0:
-                break
+        if neighbour in frequencies and drift.error_pct(frequencies[neighbour]) * error <= 0:
+            break
         code = neighbour
     else:
-        raise MeasurementError(f"no sign change of the error within {SEARCH_RUNS} runs")
-
-    errors = {code: drift.error_pct(value) for code, value in frequencies.items()}
-    best = drift.best_code(errors)
-    return best, frequencies
+        raise MeasurementError(f"no code within half a step of the target in {SEARCH_RUNS} runs")
+    return drift.best_code({code: drift.error_pct(value) for code, value in frequencies.items()})
 
 
-def side_by_side(points):
-    """Runs independent (name, code, temp, vdd) points at once; returns their frequencies in order."""
-    with ThreadPoolExecutor(max_workers=len(points)) as pool:
-        results = list(pool.map(lambda point: frequency(*point), points))
-    return [hertz for hertz, _ in results]
+def simulated(points):
+    """Runs (name, code, temp, vdd) points, at most WORKERS at once; returns (frequency, delay) pairs."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda point: frequency(*point), points))
 
 
 def main(mode):
     vdd = 1.2
 
-    # search at 27 C, drift to 0 C and 70 C
+    # codes 0, 13 and 31 at 27 C, then the search from the code that they predict
     if mode == "temperature":
-        code, searched = search(27, vdd)
-        reference, nominal = searched[code], searched[NOMINAL_CODE]
-        spans = [span for span in SPAN_CODES if span not in searched]
-        points = [(f"code{code}_{temp}C", code, temp, vdd) for temp in (0, 70)]
-        points += [(f"code{span}_27C_{vdd}V", span, 27, vdd) for span in spans]
-        cold, hot, *extra = side_by_side(points)
-        searched.update(zip(spans, extra))
-        fastest, slowest = (searched[span] for span in SPAN_CODES)
+        sweep = (SPAN_CODES[0], NOMINAL_CODE, SPAN_CODES[1])
+        results = simulated([(f"code{code}_27C_{vdd}V", code, 27, vdd) for code in sweep])
+        frequencies = {code: hertz for code, (hertz, _) in zip(sweep, results)}
+        delays = {code: delay for code, (_, delay) in zip(sweep, results)}
+        start = round(drift.code_for_period({code: 1 / hertz for code, hertz in frequencies.items()}))
+        code = search(27, vdd, frequencies, delays, start)
+        reference = frequencies[code]
+
+        cold, hot = (hertz for hertz, _ in simulated([(f"code{code}_{temp}C", code, temp, vdd) for temp in (0, 70)]))
+        fastest, slowest = (frequencies[span] for span in SPAN_CODES)
+        nominal = frequencies[NOMINAL_CODE]
         print(f"error_pct = {drift.error_pct(reference):.4f}")
         print(f"code = {code}")
         print(f"drift_pct = {drift.largest_change_pct(reference, [cold, hot]):.4f}")
         print(f"span_up_pct = {100 * (fastest / nominal - 1):.4f}")
         print(f"span_down_pct = {100 * (1 - slowest / nominal):.4f}")
+        print(f"runs = {len(frequencies) + 2}")
 
-    # search at the corner's temperature, drift to 1.08 V and 1.32 V
+    # the code predicted from code 13 at the corner's temperature, then 1.08 V and 1.32 V
     elif mode == "supply":
         temp = float(os.environ["SIGNOFF_TEMP"])
-        code, searched = search(temp, vdd)
-        reference = searched[code]
-        others = side_by_side([(f"code{code}_{supply}V", code, temp, supply) for supply in (1.08, 1.32)])
+        hertz, delay = frequency(f"code{NOMINAL_CODE}_{temp:g}C_{vdd}V", NOMINAL_CODE, temp, vdd)
+        frequencies, delays = {NOMINAL_CODE: hertz}, {NOMINAL_CODE: delay}
+        start = drift.predicted_code(1 / hertz, NOMINAL_CODE, delay)
+        code = search(temp, vdd, frequencies, delays, start)
+        reference = frequencies[code]
+        others = [hertz for hertz, _ in simulated([(f"code{code}_{supply}V", code, temp, supply) for supply in (1.08, 1.32)])]
         print(f"code = {code}")
         print(f"drift_pct = {drift.largest_change_pct(reference, others):.4f}")
+        print(f"runs = {len(frequencies) + 2}")
     else:
         raise MeasurementError(f"unknown mode {mode}")
 

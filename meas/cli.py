@@ -10,7 +10,7 @@ from .waveform import MeasurementError
 def parser(description):
     arguments = argparse.ArgumentParser(description=description)
     arguments.add_argument("--file", required=True, help="wrdata file; relative to $SIGNOFF_DIR when set")
-    arguments.add_argument("--stop", type=float, required=True, help="stop time of the transient, s")
+    arguments.add_argument("--stop", type=float, required=True, help="time that the run must reach, s")
     arguments.add_argument("--vdd", type=float, default=None, help="supply, V (default $SIGNOFF_VDD)")
     return arguments
 

@@ -41,6 +41,33 @@ class DriftTest(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             drift.predicted_code(10e-6, 13, 6e-6)
 
+    def test_code_for_period_on_a_line(self):
+        # period 1 % longer per code, the target reached at code 10.5
+        target = 1 / drift.TARGET_HZ
+        line = {code: target * (1 + 0.01 * (code - 10.5)) for code in (0, 13, 31)}
+        self.assertAlmostEqual(drift.code_for_period(line), 10.5, places=6)
+        self.assertAlmostEqual(drift.code_for_period(dict(reversed(list(line.items())))), 10.5, places=6)
+
+    def test_code_for_period_held_to_the_range(self):
+        target = 1 / drift.TARGET_HZ
+        fast = {code: target * (0.5 + 0.01 * code) for code in (0, 13, 31)}
+        slow = {code: target * (1.5 + 0.01 * code) for code in (0, 13, 31)}
+        self.assertEqual(drift.code_for_period(fast), 31.0)
+        self.assertEqual(drift.code_for_period(slow), 0.0)
+
+    def test_code_for_period_rejects_a_falling_period(self):
+        with self.assertRaises(MeasurementError):
+            drift.code_for_period({0: 3e-5, 13: 2.9e-5, 31: 2.8e-5})
+        with self.assertRaises(MeasurementError):
+            drift.code_for_period({0: 3e-5, 13: 3.1e-5})
+
+    def test_half_step(self):
+        # no delay: the step at code 0 is 2 % of the period, so half of it is 1 %
+        self.assertAlmostEqual(drift.half_step_pct(30e-6, 0, 0.0), 1.0)
+        self.assertAlmostEqual(drift.half_step_pct(30e-6, 13, 0.0), 100 * 0.02 / 1.26 / 2)
+        # the delay takes 10 % of the period and does not scale
+        self.assertAlmostEqual(drift.half_step_pct(30e-6, 0, 1.5e-6), 0.9)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -45,15 +45,41 @@ class OscTest(Folder):
         self.assertAlmostEqual(figures["duty_pct"], 30.0, delta=0.1)
         self.assertAlmostEqual(figures["td_us"], 1.5, delta=0.05)
 
+    def one_period(self, stop, duty):
+        path = self.write(stop, period=30.5e-6, duty=duty)
+        options = Options(path, stop)
+        options.periods = 1
+        return osc.measure(options)
+
+    def test_one_period_between_falling_edges(self):
+        # falling edges at 21.65 and 52.15 us, the rising edge at 30.8 us between them
+        for duty in (0.3, 0.7):
+            figures = dict(self.one_period(53e-6 if duty == 0.7 else 45e-6, duty))
+            self.assertEqual(figures["clk_edges"], 2)
+            self.assertAlmostEqual(figures["freq_khz"], 1e-3 / 30.5e-6, delta=0.002)
+            self.assertAlmostEqual(figures["duty_pct"], 100 * duty, delta=0.1)
+            self.assertAlmostEqual(figures["td_us"], 1.5, delta=0.05)
+            self.assertNotIn("divided_khz", figures)
+
+    def test_one_period_needs_two_falling_edges(self):
+        self.assertEqual(self.one_period(40e-6, 0.7), [("clk_edges", 2)])
+
     def test_stopped_oscillator_fails(self):
         path = self.write(200e-6, period=30.5e-6, duty=0.5, stop_at=110e-6)
         with self.assertRaises(MeasurementError):
             osc.measure(Options(path, 200e-6))
 
-    def test_too_few_edges_fail(self):
+    def test_too_few_edges_give_the_count_alone(self):
         path = self.write(40e-6, period=30.5e-6, duty=0.5)
-        with self.assertRaises(MeasurementError):
-            osc.measure(Options(path, 40e-6))
+        self.assertEqual(osc.measure(Options(path, 40e-6)), [("clk_edges", 2)])
+
+    def test_stalled_oscillator_counts_no_edge(self):
+        path = self.write(100e-6, period=30.5e-6, duty=0.5, stop_at=0.0)
+        self.assertEqual(osc.measure(Options(path, 100e-6)), [("clk_edges", 0)])
+
+    def test_running_oscillator_counts_its_edges(self):
+        path = self.write(100e-6, period=30.5e-6, duty=0.5)
+        self.assertEqual(osc.measure(Options(path, 100e-6))[0], ("clk_edges", 4))
 
     def test_run_cut_short_fails(self):
         path = self.write(100e-6, period=30.5e-6, duty=0.5)
