@@ -109,9 +109,13 @@ model-records: netlists layout
 allcodes: netlists layout
 	signoff sim benches/records.toml allcodes --corner tt --out runs/allcodes
 
-# supply current with en high and low and the slow supply ramp, at every corner
-corner-records: netlists layout
-	signoff sim benches/records.toml current disabled slowramp --corner tt,ss_cold,ff_hot -j 6 --out runs/corner_records
+# supply current with en high and low, the leakage of each leaf and the slow supply ramp, at every corner
+build/records/bedro_leaves.spice: spice/bedro.spice benches/leaves.py
+	@mkdir -p $(@D)
+	python3 benches/leaves.py $< $@
+
+corner-records: netlists layout build/records/bedro_leaves.spice
+	signoff sim benches/records.toml current disabled leakage slowramp --corner tt,ss_cold,ff_hot -j 6 --out runs/corner_records
 
 plots: pictures
 	python3 model/plots.py runs/records runs/allcodes/spec/allcodes/tt/allcodes.csv doc

@@ -1,13 +1,8 @@
 bedro disabled: supply current once en has stopped the running oscillator, taken from a transient
 .param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u
-.include $ROOT/benches/fixture.sp
-.include $ROOT/benches/steady.ic
+.include $ROOT/benches/stopped.sp
 .include $ROOT/spice/bedro.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* the oscillator's tolerances, because the run passes the last edges before the stop
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15
 .save i(vsupply) v(clk)
-.tran 100n 200u
 
 .control
 set num_threads=1

@@ -32,3 +32,23 @@ the start-up run at tt by 1.5 ns.
 
 `make mismatch200` on revision 9a3f7e7 (extracted comparator and mirror, both step limits raised)
 ran all 200 samples at tt to the end.
+
+## Charge tolerance
+
+Run again outside CI on revision e05190d, 200 samples of the mismatch bench at tt lost samples 47,
+154 and 181 to "timestep too small ... trouble with node vdd" at 25.7, 72.5 and 86.6 us. Each run
+alone with its seed failed again at the same time. In sample 154 the last accepted step was 0.49 ns
+long, with latch_q at 0.56 V and latch_qb rising through 0.26 V at about 0.1 V/ns, so the latch was
+in the middle of its regenerative flip. itl4=100 did not help again, and reltol=1e-4 only moved the
+failure of sample 154 to another point.
+
+Cause: the step control bounds the local truncation error of each capacitor's charge by the larger of
+reltol times the charge and chgtol, whose default is 10 fC. The latch, buffer and logic nodes hold 1
+to 10 fF, so a whole swing of such a node is about 1 to 10 fC, and the default chgtol left the step
+across the flip almost unbounded.
+
+Fix: the whole-circuit decks (oscillator, start-up and disabled) set chgtol=1e-15, which tightens the
+step control and loosens nothing. The three samples then ran to the end with reltol=1e-5, trtol=1,
+abstol=1e-13 and vntol=1e-7 kept. chgtol=1e-16 also mended them at about 35 % more CPU time. At tt the
+frequency moved by 0.003 % (32.7839 to 32.7832 kHz), and each edge of the clock takes about twice as
+many time points as before, which the shorter runs of the same revision more than pay for.
