@@ -2,21 +2,21 @@ bedro leakage: supply current of each leaf once en has stopped the running oscil
 .param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u
 .include $ROOT/benches/stopped.sp
 .include $ROOT/build/records/bedro_leaves.spice
-.save i(vsupply) v(clk) i(xdut.vleaf_bias) i(xdut.vleaf_mirror) i(xdut.vleaf_timing)
-.save i(xdut.vleaf_cmpa) i(xdut.vleaf_cmpb) i(xdut.vleaf_latch) i(xdut.vleaf_ready)
+.save i(vsupply) v(clk) i(v.xdut.vleaf_bias) i(v.xdut.vleaf_mirror) i(v.xdut.vleaf_timing)
+.save i(v.xdut.vleaf_cmpa) i(v.xdut.vleaf_cmpb) i(v.xdut.vleaf_latch) i(v.xdut.vleaf_ready)
 
 .control
 set num_threads=1
 run
 meas tran clk_late max v(clk) from=100u to=200u
 meas tran idd avg i(vsupply) from=180u to=200u
-meas tran bias avg i(xdut.vleaf_bias) from=180u to=200u
-meas tran mirror avg i(xdut.vleaf_mirror) from=180u to=200u
-meas tran timing avg i(xdut.vleaf_timing) from=180u to=200u
-meas tran comparator_a avg i(xdut.vleaf_cmpa) from=180u to=200u
-meas tran comparator_b avg i(xdut.vleaf_cmpb) from=180u to=200u
-meas tran latch avg i(xdut.vleaf_latch) from=180u to=200u
-meas tran logic avg i(xdut.vleaf_ready) from=180u to=200u
+meas tran bias avg i(v.xdut.vleaf_bias) from=180u to=200u
+meas tran mirror avg i(v.xdut.vleaf_mirror) from=180u to=200u
+meas tran timing avg i(v.xdut.vleaf_timing) from=180u to=200u
+meas tran comparator_a avg i(v.xdut.vleaf_cmpa) from=180u to=200u
+meas tran comparator_b avg i(v.xdut.vleaf_cmpb) from=180u to=200u
+meas tran latch avg i(v.xdut.vleaf_latch) from=180u to=200u
+meas tran logic avg i(v.xdut.vleaf_ready) from=180u to=200u
 if clk_late < 0.1
   let total_na = -1e9 * idd
   let bias_na = 1e9 * bias
