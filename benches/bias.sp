@@ -10,7 +10,7 @@ renable ramp en 1k
 xbias vdd 0 en vbp vbn bias_ok taila tailb bedro_bias
 
 * its load: the mirror, threshold copy into r2, charging copy into a diode, sinks into pmos diodes
-xmirror vdd 0 vbp vbn copy charge taila tailb bedro_mirror
+xmirror vdd 0 vbp copy charge taila tailb bedro_mirror
 vammeter copy vth 0
 xr2a vth r2_mid 0 rppd w=0.5e-6 l=2900u b=0 m=1
 xr2b r2_mid 0 0 rppd w=0.5e-6 l=2900u b=0 m=1

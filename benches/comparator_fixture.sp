@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 renable vdd en 1k
 xbias vdd 0 en vbp vbn bias_ok ibias spare bedro_bias
-xmirror vdd 0 vbp vbn vth charge ibias spare bedro_mirror
+xmirror vdd 0 vbp vth charge ibias spare bedro_mirror
 cbias_ok bias_ok 0 10f
 
 * threshold network as in bedro_timing

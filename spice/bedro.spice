@@ -3,7 +3,7 @@
 
 * reference and copies
 xbias vdd vss run vbp vbn bias_ok ibias1 ibias2 bedro_bias
-xmirror vdd vss vbp vbn vth ichg ibias1 ibias2 bedro_mirror
+xmirror vdd vss vbp vth ichg ibias1 ibias2 bedro_mirror
 
 * ramps, threshold and trim
 xtiming vdd vss ichg vth vc1 vc2 q qn rstb trim0 trim1 trim2 trim3 trim4 bedro_timing

@@ -7,7 +7,6 @@ E {}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -670 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -640 0 0 {name=p3 lab=vbp}
-C {ipin.sym} -600 -610 0 0 {name=p4 lab=vbn}
 C {opin.sym} -600 -580 0 0 {name=p5 lab=ithr}
 C {opin.sym} -600 -550 0 0 {name=p6 lab=ichg}
 C {opin.sym} -600 -520 0 0 {name=p7 lab=ibias1}
@@ -103,126 +102,232 @@ C {lab_pin.sym} 470 -470 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 470 -410 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 430 -440 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 470 -440 0 1 {name=l88 lab=vdd}
-T {d: dummy stacks closing the drawn row d a b b a d, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
-T {comparator tail sinks: the 4u/4u unit of the vbn diode three in series, three such stacks in parallel, w/l 1. the bottom device sees a small vds like the diode, so with the drain at 0.6 to 1 V the sink carries 1.01 to 1.23 times I/2 instead of 1.34 to 1.70 times from dibl (doc/failures/mirror-sink-dibl.md)} -300 -260 0 0 0.2 0.2 {}
-T {drawn in three rows, dummies at both ends, sink stacks mirrored about the drains: MND1 MN1A | MN2A MND4, MND2 MN2B | MN1B MND5, MND3 MN1C | MN2C MND6} -300 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=MND1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} -280 -70 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} -320 -100 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} -280 -100 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MND2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -50 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} -280 10 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} -320 -20 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} -280 -20 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=MND3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 30 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} -280 90 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} -320 60 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} -280 60 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 -100 0 0 {name=MN1A2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 -130 0 1 {name=l101 lab=ibias1}
-C {lab_pin.sym} -130 -70 0 1 {name=l102 lab=mn1a_2}
-C {lab_pin.sym} -170 -100 0 1 {name=l103 lab=vbn}
-C {lab_pin.sym} -130 -100 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 -20 0 0 {name=MN1A1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 -50 0 1 {name=l105 lab=mn1a_2}
-C {lab_pin.sym} -130 10 0 1 {name=l106 lab=mn1a_1}
-C {lab_pin.sym} -170 -20 0 1 {name=l107 lab=vbn}
-C {lab_pin.sym} -130 -20 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 60 0 0 {name=MN1A0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 30 0 1 {name=l109 lab=mn1a_1}
-C {lab_pin.sym} -130 90 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} -170 60 0 1 {name=l111 lab=vbn}
-C {lab_pin.sym} -130 60 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1B2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l113 lab=ibias1}
-C {lab_pin.sym} 20 -70 0 1 {name=l114 lab=mn1b_2}
-C {lab_pin.sym} -20 -100 0 1 {name=l115 lab=vbn}
-C {lab_pin.sym} 20 -100 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=MN1B1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -50 0 1 {name=l117 lab=mn1b_2}
-C {lab_pin.sym} 20 10 0 1 {name=l118 lab=mn1b_1}
-C {lab_pin.sym} -20 -20 0 1 {name=l119 lab=vbn}
-C {lab_pin.sym} 20 -20 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1B0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l121 lab=mn1b_1}
-C {lab_pin.sym} 20 90 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} -20 60 0 1 {name=l123 lab=vbn}
-C {lab_pin.sym} 20 60 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -100 0 0 {name=MN1C2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -130 0 1 {name=l125 lab=ibias1}
-C {lab_pin.sym} 170 -70 0 1 {name=l126 lab=mn1c_2}
-C {lab_pin.sym} 130 -100 0 1 {name=l127 lab=vbn}
-C {lab_pin.sym} 170 -100 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -20 0 0 {name=MN1C1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -50 0 1 {name=l129 lab=mn1c_2}
-C {lab_pin.sym} 170 10 0 1 {name=l130 lab=mn1c_1}
-C {lab_pin.sym} 130 -20 0 1 {name=l131 lab=vbn}
-C {lab_pin.sym} 170 -20 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=MN1C0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 30 0 1 {name=l133 lab=mn1c_1}
-C {lab_pin.sym} 170 90 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 130 60 0 1 {name=l135 lab=vbn}
-C {lab_pin.sym} 170 60 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MN2A2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 1 {name=l137 lab=ibias2}
-C {lab_pin.sym} 320 -70 0 1 {name=l138 lab=mn2a_2}
-C {lab_pin.sym} 280 -100 0 1 {name=l139 lab=vbn}
-C {lab_pin.sym} 320 -100 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 0 {name=MN2A1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -50 0 1 {name=l141 lab=mn2a_2}
-C {lab_pin.sym} 320 10 0 1 {name=l142 lab=mn2a_1}
-C {lab_pin.sym} 280 -20 0 1 {name=l143 lab=vbn}
-C {lab_pin.sym} 320 -20 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MN2A0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l145 lab=mn2a_1}
-C {lab_pin.sym} 320 90 0 1 {name=l146 lab=vss}
-C {lab_pin.sym} 280 60 0 1 {name=l147 lab=vbn}
-C {lab_pin.sym} 320 60 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=MN2B2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 -130 0 1 {name=l149 lab=ibias2}
-C {lab_pin.sym} 470 -70 0 1 {name=l150 lab=mn2b_2}
-C {lab_pin.sym} 430 -100 0 1 {name=l151 lab=vbn}
-C {lab_pin.sym} 470 -100 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -20 0 0 {name=MN2B1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 -50 0 1 {name=l153 lab=mn2b_2}
-C {lab_pin.sym} 470 10 0 1 {name=l154 lab=mn2b_1}
-C {lab_pin.sym} 430 -20 0 1 {name=l155 lab=vbn}
-C {lab_pin.sym} 470 -20 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 0 {name=MN2B0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 30 0 1 {name=l157 lab=mn2b_1}
-C {lab_pin.sym} 470 90 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 430 60 0 1 {name=l159 lab=vbn}
-C {lab_pin.sym} 470 60 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MN2C2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l161 lab=ibias2}
-C {lab_pin.sym} 620 -70 0 1 {name=l162 lab=mn2c_2}
-C {lab_pin.sym} 580 -100 0 1 {name=l163 lab=vbn}
-C {lab_pin.sym} 620 -100 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=MN2C1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -50 0 1 {name=l165 lab=mn2c_2}
-C {lab_pin.sym} 620 10 0 1 {name=l166 lab=mn2c_1}
-C {lab_pin.sym} 580 -20 0 1 {name=l167 lab=vbn}
-C {lab_pin.sym} 620 -20 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN2C0 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l169 lab=mn2c_1}
-C {lab_pin.sym} 620 90 0 1 {name=l170 lab=vss}
-C {lab_pin.sym} 580 60 0 1 {name=l171 lab=vbn}
-C {lab_pin.sym} 620 60 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -100 0 0 {name=MND4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -130 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 770 -70 0 1 {name=l174 lab=vss}
-C {lab_pin.sym} 730 -100 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 770 -100 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -20 0 0 {name=MND5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -50 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 770 10 0 1 {name=l178 lab=vss}
-C {lab_pin.sym} 730 -20 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 770 -20 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 60 0 0 {name=MND6 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 30 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 770 90 0 1 {name=l182 lab=vss}
-C {lab_pin.sym} 730 60 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 770 60 0 1 {name=l184 lab=vss}
+T {c: a copy of one half of the reference's pmos diode, I/2 into the sink diode MNR. off while en is low, because vbp is then at vdd} 600 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPC0 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 620 -570 0 1 {name=l186 lab=mpc_1}
+C {lab_pin.sym} 580 -600 0 1 {name=l187 lab=vbp}
+C {lab_pin.sym} 620 -600 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -520 0 0 {name=MPC1 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -550 0 1 {name=l189 lab=mpc_1}
+C {lab_pin.sym} 620 -490 0 1 {name=l190 lab=mpc_2}
+C {lab_pin.sym} 580 -520 0 1 {name=l191 lab=vbp}
+C {lab_pin.sym} 620 -520 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 0 {name=MPC2 l=10u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -470 0 1 {name=l193 lab=mpc_2}
+C {lab_pin.sym} 620 -410 0 1 {name=l194 lab=vsink}
+C {lab_pin.sym} 580 -440 0 1 {name=l195 lab=vbp}
+C {lab_pin.sym} 620 -440 0 1 {name=l196 lab=vdd}
+T {d: dummy stacks closing the drawn row d a b c b a d, every terminal at vdd} -300 -340 0 0 0.2 0.2 {}
+T {sink diode MNR and the comparator tail sinks MN1 and MN2: each two stacks of six 1u/10u in series, w/l 1/30 and 120 um2. at I/2 the diode runs in moderate inversion at vgs 0.24 to 0.32 V, 8 to 13 ut, so it is saturated at every corner, and with the drain at 0.6 to 1 V a sink carries 1.02 to 1.04 times I/2 (doc/failures/mirror-sink-dibl.md)} -300 -280 0 0 0.2 0.2 {}
+T {drawn as folded stacks in rows, top to bottom: dummy row, MNRA, MN1A, MN2A, MN2B, MN1B, MNRB, dummy row} -300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 380 0 0 {name=MNRA0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 350 0 1 {name=l197 lab=mnra_1}
+C {lab_pin.sym} -130 410 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} -170 380 0 1 {name=l199 lab=vsink}
+C {lab_pin.sym} -130 380 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 300 0 0 {name=MNRA1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 270 0 1 {name=l201 lab=mnra_2}
+C {lab_pin.sym} -130 330 0 1 {name=l202 lab=mnra_1}
+C {lab_pin.sym} -170 300 0 1 {name=l203 lab=vsink}
+C {lab_pin.sym} -130 300 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 220 0 0 {name=MNRA2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 190 0 1 {name=l205 lab=mnra_3}
+C {lab_pin.sym} -130 250 0 1 {name=l206 lab=mnra_2}
+C {lab_pin.sym} -170 220 0 1 {name=l207 lab=vsink}
+C {lab_pin.sym} -130 220 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 140 0 0 {name=MNRA3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 110 0 1 {name=l209 lab=mnra_4}
+C {lab_pin.sym} -130 170 0 1 {name=l210 lab=mnra_3}
+C {lab_pin.sym} -170 140 0 1 {name=l211 lab=vsink}
+C {lab_pin.sym} -130 140 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 60 0 0 {name=MNRA4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 30 0 1 {name=l213 lab=mnra_5}
+C {lab_pin.sym} -130 90 0 1 {name=l214 lab=mnra_4}
+C {lab_pin.sym} -170 60 0 1 {name=l215 lab=vsink}
+C {lab_pin.sym} -130 60 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 -20 0 0 {name=MNRA5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 -50 0 1 {name=l217 lab=vsink}
+C {lab_pin.sym} -130 10 0 1 {name=l218 lab=mnra_5}
+C {lab_pin.sym} -170 -20 0 1 {name=l219 lab=vsink}
+C {lab_pin.sym} -130 -20 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MNRB0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=l221 lab=mnrb_1}
+C {lab_pin.sym} 20 410 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} -20 380 0 1 {name=l223 lab=vsink}
+C {lab_pin.sym} 20 380 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNRB1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l225 lab=mnrb_2}
+C {lab_pin.sym} 20 330 0 1 {name=l226 lab=mnrb_1}
+C {lab_pin.sym} -20 300 0 1 {name=l227 lab=vsink}
+C {lab_pin.sym} 20 300 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNRB2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l229 lab=mnrb_3}
+C {lab_pin.sym} 20 250 0 1 {name=l230 lab=mnrb_2}
+C {lab_pin.sym} -20 220 0 1 {name=l231 lab=vsink}
+C {lab_pin.sym} 20 220 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MNRB3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 110 0 1 {name=l233 lab=mnrb_4}
+C {lab_pin.sym} 20 170 0 1 {name=l234 lab=mnrb_3}
+C {lab_pin.sym} -20 140 0 1 {name=l235 lab=vsink}
+C {lab_pin.sym} 20 140 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNRB4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l237 lab=mnrb_5}
+C {lab_pin.sym} 20 90 0 1 {name=l238 lab=mnrb_4}
+C {lab_pin.sym} -20 60 0 1 {name=l239 lab=vsink}
+C {lab_pin.sym} 20 60 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=MNRB5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -50 0 1 {name=l241 lab=vsink}
+C {lab_pin.sym} 20 10 0 1 {name=l242 lab=mnrb_5}
+C {lab_pin.sym} -20 -20 0 1 {name=l243 lab=vsink}
+C {lab_pin.sym} 20 -20 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 380 0 0 {name=MN1A0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 350 0 1 {name=l245 lab=mn1a_1}
+C {lab_pin.sym} 170 410 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 130 380 0 1 {name=l247 lab=vsink}
+C {lab_pin.sym} 170 380 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 300 0 0 {name=MN1A1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 270 0 1 {name=l249 lab=mn1a_2}
+C {lab_pin.sym} 170 330 0 1 {name=l250 lab=mn1a_1}
+C {lab_pin.sym} 130 300 0 1 {name=l251 lab=vsink}
+C {lab_pin.sym} 170 300 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 220 0 0 {name=MN1A2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 190 0 1 {name=l253 lab=mn1a_3}
+C {lab_pin.sym} 170 250 0 1 {name=l254 lab=mn1a_2}
+C {lab_pin.sym} 130 220 0 1 {name=l255 lab=vsink}
+C {lab_pin.sym} 170 220 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 140 0 0 {name=MN1A3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 110 0 1 {name=l257 lab=mn1a_4}
+C {lab_pin.sym} 170 170 0 1 {name=l258 lab=mn1a_3}
+C {lab_pin.sym} 130 140 0 1 {name=l259 lab=vsink}
+C {lab_pin.sym} 170 140 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=MN1A4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 30 0 1 {name=l261 lab=mn1a_5}
+C {lab_pin.sym} 170 90 0 1 {name=l262 lab=mn1a_4}
+C {lab_pin.sym} 130 60 0 1 {name=l263 lab=vsink}
+C {lab_pin.sym} 170 60 0 1 {name=l264 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -20 0 0 {name=MN1A5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -50 0 1 {name=l265 lab=ibias1}
+C {lab_pin.sym} 170 10 0 1 {name=l266 lab=mn1a_5}
+C {lab_pin.sym} 130 -20 0 1 {name=l267 lab=vsink}
+C {lab_pin.sym} 170 -20 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=MN1B0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 350 0 1 {name=l269 lab=mn1b_1}
+C {lab_pin.sym} 320 410 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 280 380 0 1 {name=l271 lab=vsink}
+C {lab_pin.sym} 320 380 0 1 {name=l272 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN1B1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l273 lab=mn1b_2}
+C {lab_pin.sym} 320 330 0 1 {name=l274 lab=mn1b_1}
+C {lab_pin.sym} 280 300 0 1 {name=l275 lab=vsink}
+C {lab_pin.sym} 320 300 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MN1B2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 190 0 1 {name=l277 lab=mn1b_3}
+C {lab_pin.sym} 320 250 0 1 {name=l278 lab=mn1b_2}
+C {lab_pin.sym} 280 220 0 1 {name=l279 lab=vsink}
+C {lab_pin.sym} 320 220 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=MN1B3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 110 0 1 {name=l281 lab=mn1b_4}
+C {lab_pin.sym} 320 170 0 1 {name=l282 lab=mn1b_3}
+C {lab_pin.sym} 280 140 0 1 {name=l283 lab=vsink}
+C {lab_pin.sym} 320 140 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MN1B4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l285 lab=mn1b_5}
+C {lab_pin.sym} 320 90 0 1 {name=l286 lab=mn1b_4}
+C {lab_pin.sym} 280 60 0 1 {name=l287 lab=vsink}
+C {lab_pin.sym} 320 60 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 0 {name=MN1B5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -50 0 1 {name=l289 lab=ibias1}
+C {lab_pin.sym} 320 10 0 1 {name=l290 lab=mn1b_5}
+C {lab_pin.sym} 280 -20 0 1 {name=l291 lab=vsink}
+C {lab_pin.sym} 320 -20 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 380 0 0 {name=MN2A0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 350 0 1 {name=l293 lab=mn2a_1}
+C {lab_pin.sym} 470 410 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 430 380 0 1 {name=l295 lab=vsink}
+C {lab_pin.sym} 470 380 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 300 0 0 {name=MN2A1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 270 0 1 {name=l297 lab=mn2a_2}
+C {lab_pin.sym} 470 330 0 1 {name=l298 lab=mn2a_1}
+C {lab_pin.sym} 430 300 0 1 {name=l299 lab=vsink}
+C {lab_pin.sym} 470 300 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 220 0 0 {name=MN2A2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 190 0 1 {name=l301 lab=mn2a_3}
+C {lab_pin.sym} 470 250 0 1 {name=l302 lab=mn2a_2}
+C {lab_pin.sym} 430 220 0 1 {name=l303 lab=vsink}
+C {lab_pin.sym} 470 220 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 140 0 0 {name=MN2A3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 110 0 1 {name=l305 lab=mn2a_4}
+C {lab_pin.sym} 470 170 0 1 {name=l306 lab=mn2a_3}
+C {lab_pin.sym} 430 140 0 1 {name=l307 lab=vsink}
+C {lab_pin.sym} 470 140 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 0 {name=MN2A4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 30 0 1 {name=l309 lab=mn2a_5}
+C {lab_pin.sym} 470 90 0 1 {name=l310 lab=mn2a_4}
+C {lab_pin.sym} 430 60 0 1 {name=l311 lab=vsink}
+C {lab_pin.sym} 470 60 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -20 0 0 {name=MN2A5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -50 0 1 {name=l313 lab=ibias2}
+C {lab_pin.sym} 470 10 0 1 {name=l314 lab=mn2a_5}
+C {lab_pin.sym} 430 -20 0 1 {name=l315 lab=vsink}
+C {lab_pin.sym} 470 -20 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=MN2B0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 350 0 1 {name=l317 lab=mn2b_1}
+C {lab_pin.sym} 620 410 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 580 380 0 1 {name=l319 lab=vsink}
+C {lab_pin.sym} 620 380 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN2B1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l321 lab=mn2b_2}
+C {lab_pin.sym} 620 330 0 1 {name=l322 lab=mn2b_1}
+C {lab_pin.sym} 580 300 0 1 {name=l323 lab=vsink}
+C {lab_pin.sym} 620 300 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MN2B2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 190 0 1 {name=l325 lab=mn2b_3}
+C {lab_pin.sym} 620 250 0 1 {name=l326 lab=mn2b_2}
+C {lab_pin.sym} 580 220 0 1 {name=l327 lab=vsink}
+C {lab_pin.sym} 620 220 0 1 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MN2B3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 110 0 1 {name=l329 lab=mn2b_4}
+C {lab_pin.sym} 620 170 0 1 {name=l330 lab=mn2b_3}
+C {lab_pin.sym} 580 140 0 1 {name=l331 lab=vsink}
+C {lab_pin.sym} 620 140 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN2B4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l333 lab=mn2b_5}
+C {lab_pin.sym} 620 90 0 1 {name=l334 lab=mn2b_4}
+C {lab_pin.sym} 580 60 0 1 {name=l335 lab=vsink}
+C {lab_pin.sym} 620 60 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -20 0 0 {name=MN2B5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -50 0 1 {name=l337 lab=ibias2}
+C {lab_pin.sym} 620 10 0 1 {name=l338 lab=mn2b_5}
+C {lab_pin.sym} 580 -20 0 1 {name=l339 lab=vsink}
+C {lab_pin.sym} 620 -20 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 380 0 0 {name=MND0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 350 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} -280 410 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} -320 380 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} -280 380 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MND1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 270 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} -280 330 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} -320 300 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} -280 300 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 220 0 0 {name=MND2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 190 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} -280 250 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} -320 220 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} -280 220 0 1 {name=l352 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 140 0 0 {name=MND3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 110 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} -280 170 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} -320 140 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} -280 140 0 1 {name=l356 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 60 0 0 {name=MND4 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 30 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} -280 90 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} -320 60 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} -280 60 0 1 {name=l360 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MND5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -50 0 1 {name=l361 lab=vss}
+C {lab_pin.sym} -280 10 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} -320 -20 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} -280 -20 0 1 {name=l364 lab=vss}
