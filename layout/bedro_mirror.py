@@ -55,12 +55,14 @@ def gate_head(x, edge, length, direction=1):
         box(CONT, left, cut[0], left + 0.16, cut[1])
 
 
-# pmos copies: six stacks of three 3u/10u, top to bottom d a b b a d
+# pmos copies: seven stacks of three 3u/10u, top to bottom d a b c b a d, c feeding the sink diode
 PITCH = 4.5
 DEVICE = 10.38
 STACK = 3 * DEVICE + 0.3
 STRIPS = [0.07 + index * DEVICE for index in range(4)]
-ROWS = ["dummy", "ithr", "ichg", "ichg", "ithr", "dummy"]
+ROWS = ["dummy", "ithr", "ichg", "vsink", "ichg", "ithr", "dummy"]
+TOP_ROW = (len(ROWS) - 1) * PITCH
+VSINK_X = 32.0
 ITHR_X = 32.8
 SHIELD_X = 33.6
 ICHG_X = 34.4
@@ -69,7 +71,7 @@ VDD_X = 0.15
 VSS_X = -3.0
 
 for row, net in enumerate(ROWS):
-    y = (len(ROWS) - 1 - row) * PITCH
+    y = TOP_ROW - row * PITCH
     for index in range(3):
         place("pmos", {"model": "sg13_lv_pmos", "w": "3u", "l": "10u", "ng": "1"}, index * DEVICE, y)
         gate_head(0.34 + index * DEVICE, y + 3.18, 10.0)
@@ -87,95 +89,124 @@ for row, net in enumerate(ROWS):
     box(METAL1, VBP_X - 0.25, y + 3.34, 31.0, y + 3.6)
     via1(VBP_X, y + 3.47)
 
-    # both copies get the same drain stub, crossing the shield and the other copy's bus
+    # all copies get the same drain stub, crossing the buses on their way
     box(METAL1, STRIPS[-1], y + 1.3, ICHG_X + 0.3, y + 1.7)
-    via1(ITHR_X if net == "ithr" else ICHG_X, y + 1.5)
+    via1({"ithr": ITHR_X, "ichg": ICHG_X, "vsink": VSINK_X}[net], y + 1.5)
 
-box(PSD, -0.3, -0.3, STACK + 0.3, 5 * PITCH + 3.7)
-box(NWELL, -1.4, -2.9, STACK + 1.0, 5 * PITCH + 6.1)
+box(PSD, -0.3, -0.3, STACK + 0.3, TOP_ROW + 3.7)
+box(NWELL, -1.4, -2.9, STACK + 1.0, TOP_ROW + 6.1)
 
 # n-well ties above and below, turned so that the tie is 1 um wide (NBL.a)
-for y in (-2.5, 5 * PITCH + 4.5):
+for y in (-2.5, TOP_ROW + 4.5):
     place("ntap1", {"w": "1u", "l": "33u"}, 32.0, y, 1)
     via1(VDD_X, y + 0.5)
 
-# nmos sinks in three rows: dummy, stack of three, drains facing across the gap, mirrored stack, dummy
-# the sinks swap sides from row to row, so each has one stack in every row
-UNIT = 4.38
-ROW_PITCH = 5.4
-LEFT_X = -3.15
-GAP = 2.4
+# sink diode r and sinks 1 and 2, each two stacks of six 1u/10u. every stack is folded into a drain row
+# over a source row, joined at the right end, and the stacks run r 1 2 2 1 r from the top between dummy
+# rows, so all three devices span the same columns and share one centroid
+NMOS = {"model": "sg13_lv_nmos", "w": "1u", "l": "10u", "ng": "1"}
+FOLD = 1.6
+PAIR_PITCH = 3.6
 TIE_Y = -4.4
-SINK_ROWS = [("ibias1", "ibias2"), ("ibias2", "ibias1"), ("ibias1", "ibias2")]
-ROW_Y = [-9.0 - index * ROW_PITCH for index in range(len(SINK_ROWS))]
-BOTTOM_TIE_Y = ROW_Y[-1] - 2.3
+TOP_DUMMY_Y = -6.2
+FIRST_PAIR_Y = -8.3
+PAIRS = ["vsink", "ibias1", "ibias2", "ibias2", "ibias1", "vsink"]
+DRAIN_Y = [FIRST_PAIR_Y - index * PAIR_PITCH for index in range(len(PAIRS))]
+BOTTOM_DUMMY_Y = DRAIN_Y[-1] - FOLD - 2.1
+BOTTOM_TIE_Y = BOTTOM_DUMMY_Y - 1.8
 BOTTOM = BOTTOM_TIE_Y - 1.4
+BUS_X = {"ibias1": -0.75, "ibias2": -2.25, "vss": VSS_X}
+SINK_SHIELD_X = -1.5
+GATE_MIDDLES = [0.34 + index * DEVICE + 5.0 for index in range(3)]
 
-DRAIN_LEFT = LEFT_X + 3 * UNIT + 4.45
-RIGHT_X = LEFT_X + 3 * UNIT + 4.68 + GAP
-DRAIN_RIGHT = RIGHT_X + 0.07
-BUS_X = {"ibias1": DRAIN_LEFT + 0.73, "vbn": DRAIN_LEFT + 1.43, "ibias2": DRAIN_LEFT + 2.13}
-DUMMY_X = [LEFT_X, RIGHT_X + 3 * UNIT]
-VSS_STRIPS = [LEFT_X + 0.07, LEFT_X + UNIT + 0.07, RIGHT_X + 3 * UNIT + 0.07, RIGHT_X + 4 * UNIT + 0.07]
-NMOS = {"model": "sg13_lv_nmos", "w": "4u", "l": "4u", "ng": "1"}
 
-for (left, right), y in zip(SINK_ROWS, ROW_Y):
-    for index in range(1, 4):
-        place("nmos", NMOS, LEFT_X + index * UNIT, y)
-        gate_head(LEFT_X + index * UNIT + 0.34, y - 0.18, 4.0, -1)
+def nmos_row(y):
     for index in range(3):
-        place("nmos", NMOS, RIGHT_X + index * UNIT, y)
-        gate_head(RIGHT_X + index * UNIT + 0.34, y - 0.18, 4.0, -1)
-    box(METAL1, LEFT_X + UNIT + 1.84, y - 0.6, RIGHT_X + 2 * UNIT + 2.84, y - 0.34)
-    via1(BUS_X["vbn"], y - 0.47)
+        place("nmos", NMOS, index * DEVICE, y)
 
-    # dummies share the source diffusion, gate tied to both strips
-    for x in DUMMY_X:
-        place("nmos", NMOS, x, y)
-        gate_head(x + 0.34, y - 0.18, 4.0, -1)
-        box(METAL1, x + 0.07, y - 0.6, x + 4.61, y - 0.34)
-        for strip in (0.07, 4.45):
-            box(METAL1, x + strip, y - 0.45, x + strip + 0.16, y + 0.1)
-    box(METAL1, VSS_X - 0.15, y + 1.8, VSS_X + 0.15, y + 2.2)
-    via1(VSS_X, y + 2.0)
 
-    # drain stubs to the buses in the gap, the crossing pair on two heights
-    box(METAL1, DRAIN_LEFT, y + 0.8, BUS_X[left] + 0.15, y + 1.1)
-    via1(BUS_X[left], y + 0.95)
-    box(METAL1, min(BUS_X[right] - 0.15, DRAIN_RIGHT), y + 2.9, DRAIN_RIGHT + 0.16, y + 3.2)
-    via1(BUS_X[right], y + 3.05)
+def stub(y, net):
+    box(METAL1, BUS_X[net] - 0.15, y + 0.3, 0.23, y + 0.7)
+    via1(BUS_X[net], y + 0.5)
 
-# source strips run on as vss ladders from tie to tie
-for x in VSS_STRIPS:
-    box(METAL1, x, BOTTOM_TIE_Y + 0.5, x + 0.16, TIE_Y + 0.5)
+
+# vsink gate line, with its via to the bus on the right
+def gate_line(y):
+    box(METAL1, 0.07, y - 0.13, VSINK_X + 0.15, y + 0.13)
+    via1(VSINK_X, y)
+
+
+# one poly bridge and contact pair joins the gates of two rows across the gap between them
+def gate_bridge(lower_top, upper_bottom):
+    middle_y = (lower_top + upper_bottom) / 2
+    for middle in GATE_MIDDLES:
+        box(GATPOLY, middle - 0.5, lower_top - 0.1, middle + 0.5, upper_bottom + 0.1)
+        for left in (middle - 0.25, middle + 0.09):
+            box(CONT, left, middle_y - 0.08, left + 0.16, middle_y + 0.08)
+    gate_line(middle_y)
+
+
+for net, y in zip(PAIRS, DRAIN_Y):
+    source_y = y - FOLD
+    nmos_row(y)
+    nmos_row(source_y)
+    box(METAL1, STRIPS[-1], source_y, STRIPS[-1] + 0.16, y + 1.0)
+    stub(source_y, "vss")
+    # the diode's drain strip reaches up to the gate line
+    if net == "vsink":
+        box(METAL1, 0.07, y + 0.8, 0.23, y + 1.5)
+    else:
+        stub(y, net)
+
+# gates: own heads above the first pair and below the last, bridges between pairs
+for middle in GATE_MIDDLES:
+    gate_head(middle - 5.0, DRAIN_Y[0] + 1.18, 10.0)
+    gate_head(middle - 5.0, DRAIN_Y[-1] - FOLD - 0.18, 10.0, -1)
+gate_line(DRAIN_Y[0] + 1.47)
+gate_line(DRAIN_Y[-1] - FOLD - 0.47)
+for upper, lower in zip(DRAIN_Y, DRAIN_Y[1:]):
+    gate_bridge(lower + 1.18, upper - FOLD - 0.18)
+
+# dummy rows, every terminal on the tie beside them
+for y, edge, direction, tie in ((TOP_DUMMY_Y, TOP_DUMMY_Y + 1.18, 1, TIE_Y),
+                                (BOTTOM_DUMMY_Y, BOTTOM_DUMMY_Y - 0.18, -1, BOTTOM_TIE_Y + 1.0)):
+    nmos_row(y)
+    for middle in GATE_MIDDLES:
+        gate_head(middle - 5.0, edge, 10.0, direction)
+    line = sorted((edge + 0.16 * direction, tie + 0.4 * direction))
+    box(METAL1, 0.07, line[0], STRIPS[-1] + 0.16, line[1])
+    low, high = sorted((y + 0.5, edge + 0.3 * direction))
+    for strip in STRIPS:
+        box(METAL1, strip, low, strip + 0.16, high)
 
 # substrate ties between the sinks and the n-well, below the sinks and above the copies
-TOP_TIE_Y = 5 * PITCH + 7.0
+TOP_TIE_Y = TOP_ROW + 7.0
 for y in (BOTTOM_TIE_Y, TIE_Y, TOP_TIE_Y):
     place("ptap1", {"w": "38.6u", "l": "1u"}, -3.6, y)
     via1(VSS_X, y + 0.5)
 
 # spines and buses
-box(METAL2, VDD_X - 0.25, -2.3, VDD_X + 0.25, 5 * PITCH + 5.3)
-box(METAL2, VBP_X - 0.2, PITCH + 3.27, VBP_X + 0.2, 4 * PITCH + 3.67)
+box(METAL2, VDD_X - 0.25, -2.3, VDD_X + 0.25, TOP_ROW + 5.3)
+box(METAL2, VBP_X - 0.2, PITCH + 3.27, VBP_X + 0.2, TOP_ROW - PITCH + 3.67)
 box(METAL2, VSS_X - 0.2, BOTTOM, VSS_X + 0.2, TOP_TIE_Y + 0.8)
 for x in (ITHR_X, ICHG_X):
-    box(METAL2, x - 0.2, BOTTOM, x + 0.2, 4 * PITCH + 1.7)
-for net in ("ibias1", "ibias2"):
-    box(METAL2, BUS_X[net] - 0.15, BOTTOM, BUS_X[net] + 0.15, ROW_Y[0] + 3.2)
-box(METAL2, BUS_X["vbn"] - 0.15, ROW_Y[-1] - 0.62, BUS_X["vbn"] + 0.15, ROW_Y[0] - 0.32)
+    box(METAL2, x - 0.2, BOTTOM, x + 0.2, TOP_ROW - PITCH + 1.7)
+for net, y in (("ibias1", DRAIN_Y[1]), ("ibias2", DRAIN_Y[2])):
+    box(METAL2, BUS_X[net] - 0.15, BOTTOM, BUS_X[net] + 0.15, y + 0.7)
+box(METAL2, VSINK_X - 0.15, DRAIN_Y[-1] - FOLD - 0.7, VSINK_X + 0.15, 3 * PITCH + 1.7)
 
-# vss shield between the output buses against ithr-ichg coupling
-box(METAL2, SHIELD_X - 0.2, BOTTOM, SHIELD_X + 0.2, 4 * PITCH + 1.9)
+# vss shields between the output buses against ithr-ichg and ibias1-ibias2 coupling
+box(METAL2, SHIELD_X - 0.2, BOTTOM, SHIELD_X + 0.2, TOP_ROW - PITCH + 1.9)
 via1(SHIELD_X, TIE_Y + 0.5)
+box(METAL2, SINK_SHIELD_X - 0.15, BOTTOM, SINK_SHIELD_X + 0.15, DRAIN_Y[1] + 0.7)
+via1(SINK_SHIELD_X, BOTTOM_TIE_Y + 0.5)
 
 # ports
-port("vdd", 2, VDD_X - 0.25, 5 * PITCH + 4.8, VDD_X + 0.25, 5 * PITCH + 5.3)
+port("vdd", 2, VDD_X - 0.25, TOP_ROW + 4.8, VDD_X + 0.25, TOP_ROW + 5.3)
 port("vss", 2, VSS_X - 0.2, BOTTOM, VSS_X + 0.2, BOTTOM + 0.4)
-port("vbp", 2, VBP_X - 0.2, 4 * PITCH + 3.27, VBP_X + 0.2, 4 * PITCH + 3.67)
-port("vbn", 1, 6.0, ROW_Y[-1] - 0.6, 7.0, ROW_Y[-1] - 0.34)
-port("ibias1", 2, BUS_X["ibias1"] - 0.15, BOTTOM, BUS_X["ibias1"] + 0.15, BOTTOM + 0.4)
-port("ibias2", 2, BUS_X["ibias2"] - 0.15, BOTTOM, BUS_X["ibias2"] + 0.15, BOTTOM + 0.4)
+port("vbp", 2, VBP_X - 0.2, TOP_ROW - PITCH + 3.27, VBP_X + 0.2, TOP_ROW - PITCH + 3.67)
+for net in ("ibias1", "ibias2"):
+    port(net, 2, BUS_X[net] - 0.15, BOTTOM, BUS_X[net] + 0.15, BOTTOM + 0.4)
 port("ithr", 2, ITHR_X - 0.2, BOTTOM, ITHR_X + 0.2, BOTTOM + 0.4)
 port("ichg", 2, ICHG_X - 0.2, BOTTOM, ICHG_X + 0.2, BOTTOM + 0.4)
 
