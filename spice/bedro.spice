@@ -21,7 +21,6 @@ xready clk en qclk rst_n ready run vdd vss bedro_ready
 
 * estimated wire loads, 10 fF on every net between leaves
 cwvbp vbp vss 10f
-cwvbn vbn vss 10f
 cwbiasok bias_ok vss 10f
 cwvth vth vss 10f
 cwichg ichg vss 10f
