@@ -28,18 +28,30 @@ module bedro_ready (
                 count <= count + 2'd1;
         end
 
-    // clock gate, its latch open while q is low so that clk passes whole high phases
+    // en synchroniser on the falling edge of q
+    logic en_sampled, en_synced;
+    always_ff @(negedge q or negedge rst_n)
+        if (!rst_n) begin
+            en_sampled <= 1'b0;
+            en_synced <= 1'b0;
+        end else begin
+            en_sampled <= en;
+            en_synced <= en_sampled;
+        end
+
+    // clock gate, its latch open while q is low so that clk passes whole high phases. The
+    // synchronised en changes just after q falls, half a period before the latch closes.
     logic gate;
     always_latch
         if (!rst_n)
             gate = 1'b0;
         else if (!q)
-            gate = ready & en;
+            gate = ready & en_synced;
 
     assign clk = q & gate;
 
-    // en low closes the gate while q is low, and a gate already open holds the reference and the
-    // latch on to the end of its clk high phase
+    // en starts the reference and the latch at once, since q cannot toggle before they run. An open
+    // gate holds them on after en falls until the gate closes, on the second falling edge of q.
     assign run = en | gate;
 
 endmodule

@@ -9,7 +9,7 @@ module bedro_watch (
     input logic ready
 );
 
-    localparam int LOGGED = 10;
+    localparam int LOGGED = 10, FALLS = 8;
     // ns, above the 1 ps rounding of the model's delays
     localparam real TOLERANCE = 0.01;
 
@@ -23,7 +23,9 @@ module bedro_watch (
     realtime clk_first = -1.0, ready_first = -1.0;
     logic clk_first_level, ready_first_level;
     realtime q_rise = -1.0, q_fall = -1.0, clk_rise = -1.0, clk_fall = -1.0;
-    realtime run_fall = -1.0, ready_fall = -1.0;
+    realtime run_rise = -1.0, run_fall = -1.0, ready_fall = -1.0;
+    realtime fall_log[FALLS];
+    int falls = 0, q_rises = 0, clk_rises = 0;
     int unknowns = 0;
     bit armed = 1'b0;
 
@@ -39,12 +41,19 @@ module bedro_watch (
 
     always @(posedge q) begin
         q_rise = $realtime;
+        q_rises++;
         edges++;
         if (edges <= LOGGED)
             rise[edges] = $realtime;
     end
 
-    always @(negedge q) q_fall = $realtime;
+    always @(negedge q) begin
+        q_fall = $realtime;
+        fall_log[falls % FALLS] = $realtime;
+        falls++;
+    end
+
+    always @(posedge run) run_rise = $realtime;
     always @(negedge run) run_fall = $realtime;
     always @(negedge ready) ready_fall = $realtime;
 
@@ -67,6 +76,7 @@ module bedro_watch (
                            $sformatf("at least %.4f us", low_expected / 1e3),
                            $sformatf("%.4f us", ($realtime - clk_fall) / 1e3));
         clk_rise = $realtime;
+        clk_rises++;
     end
 
     // the q fall that ends the pulse may be logged later in the same time step
@@ -98,6 +108,21 @@ module bedro_watch (
     always @(clk, ready, run)
         if (armed)
             sample();
+
+    // falling edges of q in (first, last], among the latest FALLS
+    function automatic int falls_between(input realtime first, input realtime last);
+        falls_between = 0;
+        for (int k = 0; k < FALLS && k < falls; k++)
+            if (fall_log[k] > first && fall_log[k] <= last)
+                falls_between++;
+    endfunction
+
+    function automatic bit fall_at(input realtime t);
+        fall_at = 1'b0;
+        for (int k = 0; k < FALLS && k < falls; k++)
+            if (fall_log[k] == t)
+                fall_at = 1'b1;
+    endfunction
 
     function automatic int edge_at(input realtime t);
         edge_at = 0;
@@ -132,11 +157,34 @@ endmodule
 
 module bedro_tb;
 
-    localparam int CODES = 32, NOMINAL = 13, MEASURED = 4, CORNERS = 3, MINIMUM_CHECKS = 5000;
+    localparam int CODES = 32, NOMINAL = 13, MEASURED = 4, CORNERS = 3, MINIMUM_CHECKS = 6500;
     localparam real SPAN = 0.18;
     localparam realtime START_LIMIT = 1ms;
 
     localparam int HIGH = 0, LOW = 1, Q_HIGH = 2, Q_LOW = 3, BIAS = 4;
+
+    // en falling 1 us and 1 ps either side of an edge of q, and on it
+    localparam int NEAR = 5;
+
+    function automatic real near_ns(input int k);
+        case (k)
+            0: return -1000.0;
+            1: return -0.001;
+            2: return 0.0;
+            3: return 0.001;
+            default: return 1000.0;
+        endcase
+    endfunction
+
+    function automatic string near_name(input int k);
+        case (k)
+            0: return "1 us before";
+            1: return "1 ps before";
+            2: return "on";
+            3: return "1 ps after";
+            default: return "1 us after";
+        endcase
+    endfunction
 
     int failures = 0, checks = 0;
 
@@ -196,10 +244,16 @@ module bedro_tb;
         dut_watch.low_expected = low;
     endtask
 
+    // a start from a stopped oscillator must not wait for an edge of q
     task automatic enable(input string name);
         dut_watch.name = name;
         en = 1'b1;
         en_rise = $realtime;
+        #0.001;
+        check(dut.run === 1'b1 && dut_watch.run_rise == en_rise && dut.q === 1'b0,
+              {name, ", run"}, "rising with en while q is low",
+              $sformatf("run %b, last rise %.4f us, en rise %.4f us, q %b", dut.run, dut_watch.run_rise / 1e3,
+                        en_rise / 1e3, dut.q));
     endtask
 
     // ready and the first clk edge after the release
@@ -235,34 +289,41 @@ module bedro_tb;
         measured = 1e9 * MEASURED / ($realtime - first);
     endtask
 
-    // en low for good, the oscillator stopped and the outputs low
+    // en low for good, the oscillator stopped and the outputs low. With ready high the gate closes on
+    // the second falling edge of q that samples en low, which may be the edge that en falls on.
     task automatic stop(input string name);
-        logic clk_high;
-        realtime expected;
+        bit was_ready, ok;
+        int after;
+        realtime limit;
         string wanted;
-        clk_high = clk;
+        was_ready = ready;
+        limit = 2.0 * (high + low);
         en = 1'b0;
         en_fall = $realtime;
         fork
             wait (dut.run === 1'b0);
-            #(high + low);
+            #(limit + 1.0);
         join_any
         disable fork;
         #1;
-        expected = en_fall;
-        wanted = "falling with en";
-        if (clk_high) begin
-            expected = dut_watch.clk_fall;
-            wanted = "falling at the end of the clk high phase";
+        after = dut_watch.falls_between(en_fall, dut_watch.run_fall);
+        if (was_ready) begin
+            ok = dut_watch.run_fall == dut_watch.q_fall && dut_watch.run_fall - en_fall <= limit
+                 && (after == 2 || after == 1 && dut_watch.fall_at(en_fall));
+            wanted = "falling on the second falling edge of q after en, at most two periods later";
+        end else begin
+            ok = dut_watch.run_fall == en_fall;
+            wanted = "falling with en";
         end
-        check(dut.run === 1'b0 && dut_watch.run_fall == expected && expected >= en_fall, {name, ", run"}, wanted,
-              $sformatf("run %b, last fall %.4f us, en fall %.4f us, clk fall %.4f us", dut.run,
-                        dut_watch.run_fall / 1e3, en_fall / 1e3, dut_watch.clk_fall / 1e3));
-        #(2.0 * (high + low));
+        check(dut.run === 1'b0 && ok, {name, ", run"}, wanted,
+              $sformatf("run %b, last fall %.4f us, en fall %.4f us, %0d falling edges of q between",
+                        dut.run, dut_watch.run_fall / 1e3, en_fall / 1e3, after));
+        #(limit);
         check(clk === 1'b0 && ready === 1'b0, {name, ", stopped"}, "clk and ready low",
               $sformatf("clk %b, ready %b", clk, ready));
-        check(dut_watch.clk_rise <= en_fall, {name, ", stopped"}, "no clk edge after en fell",
-              $sformatf("clk rise at %.4f us", dut_watch.clk_rise / 1e3));
+        check(dut_watch.clk_rise <= dut_watch.run_fall, {name, ", stopped"}, "no clk edge after run fell",
+              $sformatf("clk rise at %.4f us, run fall at %.4f us", dut_watch.clk_rise / 1e3,
+                        dut_watch.run_fall / 1e3));
     endtask
 
     // running clock or early start-up at the chosen phase
@@ -321,12 +382,100 @@ module bedro_tb;
         #(high + low);
     endtask
 
-    // en low for less than a half period, then a clean clock again
-    task automatic blip(input string name, input int phase, input real fraction, input real gap);
-        bit running, was_ready, reset_expected, reset_seen;
+    // en falling offset ns from an edge of q with the clock running; the period is taken from the
+    // model's edges, which fall on the 1 ps grid
+    task automatic drop_near(input string name, input bit rising, input real offset);
+        bit running;
+        realtime first, period;
+        start(name, running);
+        if (!running) begin
+            en = 1'b0;
+            #(high + low);
+            return;
+        end
+        if (rising) begin
+            @(posedge dut.q) first = $realtime;
+            @(posedge dut.q) period = $realtime - first;
+        end else begin
+            @(negedge dut.q) first = $realtime;
+            @(negedge dut.q) period = $realtime - first;
+        end
+        if (offset < 0.0)
+            #(period + offset);
+        else if (rising)
+            @(posedge dut.q) #(offset);
+        else
+            @(negedge dut.q) #(offset);
+        stop(name);
+        #(high + low);
+    endtask
+
+    // en back gap ns after the first falling edge of q of a stop, or after the oscillator has stopped
+    task automatic come_back(input string name, input bit during, input real gap);
+        bit running, reset_seen;
+        int q_rises, clk_rises;
         realtime en_return;
         real measured;
-        logic clk_high;
+
+        start(name, running);
+        if (!running) begin
+            en = 1'b0;
+            #(high + low);
+            return;
+        end
+        @(posedge clk) #(0.5 * high);
+        q_rises = dut_watch.q_rises;
+        clk_rises = dut_watch.clk_rises;
+        en = 1'b0;
+        en_fall = $realtime;
+        if (during)
+            @(negedge dut.q) #(gap);
+        else
+            wait (dut.run === 1'b0) #(gap);
+        en = 1'b1;
+        en_return = $realtime;
+        #1;
+
+        reset_seen = dut_watch.reset_time >= en_fall;
+        check(reset_seen == !during, {name, ", rst_n"}, $sformatf("%0d falls while en is low", !during),
+              $sformatf("%0d, the last at %.4f us", reset_seen, dut_watch.reset_time / 1e3));
+
+        if (during) begin
+            #(3.0 * (high + low));
+            check(ready === 1'b1 && dut_watch.ready_fall < en_fall, {name, ", ready"}, "staying high",
+                  $sformatf("ready %b, last fall %.4f us", ready, dut_watch.ready_fall / 1e3));
+            check(held_back(q_rises, clk_rises) == 1, {name, ", clk pulses held back"}, "1",
+                  $sformatf("%0d", held_back(q_rises, clk_rises)));
+        end else begin
+            await_start(name, running);
+            if (!running) begin
+                stop(name);
+                return;
+            end
+            check(dut_watch.released - en_return > bias_delay - 0.01 && dut_watch.released - en_return < bias_delay + 0.01,
+                  {name, ", release"}, $sformatf("%.4f us after en returns", bias_delay / 1e3),
+                  $sformatf("%.4f us", (dut_watch.released - en_return) / 1e3));
+        end
+
+        measure_frequency(measured);
+        check(close(measured, nominal_frequency), {name, ", clock"},
+              $sformatf("%.3f Hz", nominal_frequency), $sformatf("%.3f Hz", measured));
+        stop(name);
+        #(high + low);
+    endtask
+
+    // clk pulses that the gate held back since the counts were taken
+    function automatic int held_back(input int q_rises, input int clk_rises);
+        return (dut_watch.q_rises - q_rises) - (dut_watch.clk_rises - clk_rises);
+    endfunction
+
+    // en low for less than a half period, then a clean clock again. With ready high the oscillator
+    // runs on, and a falling edge of q while en is low holds back the clk pulse of one q high phase.
+    task automatic blip(input string name, input int phase, input real fraction, input real gap);
+        bit running, was_ready, reset_expected, reset_seen;
+        int covered, q_rises, clk_rises;
+        realtime en_return;
+        real measured;
 
         approach(name, phase, fraction, running);
         if (!running) begin
@@ -335,29 +484,29 @@ module bedro_tb;
             return;
         end
         was_ready = ready;
-        clk_high = clk;
+        q_rises = dut_watch.q_rises;
+        clk_rises = dut_watch.clk_rises;
         en = 1'b0;
         en_fall = $realtime;
         #(gap * low);
         en = 1'b1;
         en_return = $realtime;
+        covered = dut_watch.falls_between(en_fall, en_return);
         #1;
 
-        reset_expected = phase != BIAS && !(clk_high && dut_watch.clk_fall < en_fall);
+        reset_expected = phase != BIAS && !was_ready;
         reset_seen = dut_watch.reset_time >= en_fall;
         check(reset_seen == reset_expected, {name, ", rst_n"},
               $sformatf("%0d falls while en is low", reset_expected),
               $sformatf("%0d, the last at %.4f us", reset_seen, dut_watch.reset_time / 1e3));
 
-        if (reset_seen && was_ready)
-            check(dut_watch.ready_fall == dut_watch.reset_time, {name, ", ready"}, "falling with rst_n",
-                  $sformatf("last fall %.4f us, rst_n fall %.4f us", dut_watch.ready_fall / 1e3,
-                            dut_watch.reset_time / 1e3));
-        else if (!reset_seen && was_ready)
+        if (was_ready) begin
+            #(3.0 * (high + low));
             check(ready === 1'b1 && dut_watch.ready_fall < en_fall, {name, ", ready"}, "staying high",
                   $sformatf("ready %b, last fall %.4f us", ready, dut_watch.ready_fall / 1e3));
-
-        if (reset_seen || !was_ready) begin
+            check(held_back(q_rises, clk_rises) == covered, {name, ", clk pulses held back"},
+                  $sformatf("%0d", covered), $sformatf("%0d", held_back(q_rises, clk_rises)));
+        end else begin
             await_start(name, running);
             if (!running) begin
                 stop(name);
@@ -427,14 +576,25 @@ module bedro_tb;
         drop("stop in q low before ready", Q_LOW, 0.5);
         drop("stop while the reference starts", BIAS, 0.5);
 
+        // en falling close to either edge of q
+        for (int k = 0; k < NEAR; k++) begin
+            drop_near($sformatf("stop %s the rising edge of q", near_name(k)), 1'b1, near_ns(k));
+            drop_near($sformatf("stop %s the falling edge of q", near_name(k)), 1'b0, near_ns(k));
+        end
+
         // en low for less than a half period
-        blip("restart within clk high", HIGH, 0.2, 0.5);
-        blip("restart across the clk fall", HIGH, 0.8, 0.5);
-        blip("restart in clk low", LOW, 0.3, 0.5);
-        blip("restart across the q rise", LOW, 0.8, 0.9);
+        blip("en low within clk high", HIGH, 0.2, 0.5);
+        blip("en low across the clk fall", HIGH, 0.8, 0.5);
+        blip("en low in clk low", LOW, 0.3, 0.5);
+        blip("en low across the q rise", LOW, 0.8, 0.9);
         blip("restart in q high before ready", Q_HIGH, 0.5, 0.3);
         blip("restart in q low before ready", Q_LOW, 0.5, 0.9);
         blip("restart while the reference starts", BIAS, 0.5, 0.5);
+
+        // en back before and after the stop
+        come_back("en back between the two falling edges of a stop", 1'b1, 0.5 * low);
+        come_back("en back 1 ps after a stop", 1'b0, 0.001);
+        come_back("en back a half period after a stop", 1'b0, low);
 
         // power-on macro stopped at the end
         powered_en = 1'b0;

@@ -25,10 +25,13 @@ set_output_delay [expr {0.2 * $clk_period}] -clock q [get_ports ready]
 
 # rst_n is released by the two-stage synchroniser on q. Until its second stage
 # rises, count, ready and the gate latch hold their reset value, so the
-# release of rst_n needs no recovery or removal check.
+# release of rst_n needs no recovery or removal check. The en synchroniser leaves
+# its reset while q is held low, half a period before the first edge of q.
 set_false_path -from [get_ports rst_n]
 
-# en is asynchronous to q, and run meets the analog enable of the reference and the latch, which
-# has no clock
-set_false_path -from [get_ports en]
+# en is asynchronous to q and only the first stage of its synchroniser samples it, so it has no input
+# delay. The second stage and the gate latch behind it are timed on q. The synchronised en reaches the
+# latch just after the falling edge of q opens it, so that path is reported as time borrowed with a
+# slack of zero, and the latch closes on the next rising edge, half a period later.
+# run meets the analog enable of the reference and the latch, which has no clock.
 set_false_path -to [get_ports run]
