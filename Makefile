@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 all: netlists layout gmid
 
-netlists: $(NETLISTS) build/logic/bedro_ready.spice
+netlists: $(NETLISTS) build/logic/bedro_ready.spice build/logic/steady.ic
 
 # xschem exits 1 with no netlist when HOME lacks .xschem
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -26,6 +26,10 @@ build/logic/bedro_ready.v: logic/bedro_ready.sv logic/synth.tcl
 
 build/logic/bedro_ready.spice: build/logic/bedro_ready.v logic/spice.py
 	python3 logic/spice.py $< $(STDCELL_SPICE) $@
+
+# running state of the logic for the steady start of the whole-circuit benches
+build/logic/steady.ic: build/logic/bedro_ready.spice logic/steady.py
+	python3 logic/steady.py $< $(STDCELL_SPICE) $@
 
 # drawn cells, each from its own klayout script
 LAYOUTS := bedro_comparator bedro_mirror
