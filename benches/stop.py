@@ -16,7 +16,7 @@ from meas.waveform import MeasurementError, read  # noqa: E402
 from trim import project_text, run_deck  # noqa: E402
 
 DECK = "benches/oscillator.sp"
-OFFSETS_NS = (-2.0, -1.0, 0.0, 1.0, 2.0)
+OFFSETS_NS = (-2.0, -0.5, 0.5, 2.0)
 BISECTIONS = 7
 EDGE = 1e-9
 # long enough for the first whole q high phase from the steady start at every corner
@@ -85,8 +85,8 @@ class Point:
     def __init__(self, offset, edge, low, high, vdd):
         self.offset = offset
         name = f"offset{1e9 * offset:+.4f}ns"
-        # the stop waits for two falling edges of q, so record to half a low phase beyond the second
-        stop = edge + 2 * high + 1.5 * low
+        # the stop waits for two falling edges of q, so record a little beyond the second
+        stop = edge + 2 * high + 1.1 * low
         time, wave = simulate(name, edge + offset, stop, edge - low / 2)
         pulses.stopped(time, wave["run"], vdd)
         found = pulses.shares(time, wave["clk"], wave["q"], vdd, high)
