@@ -46,3 +46,34 @@ oscillator before q rose, and 1 ns early q reached only 0.78 V.
 
 The cause is that en is asynchronous to q and reached the gate latch directly. No latch or gate
 that samples en at an edge of q can avoid a window in which it resolves partly.
+
+## Fix
+
+en is synchronised by two flip-flops on the falling edge of q (en_sampled and en_synced), reset by
+rst_n, and the gate latch takes ready and en_synced. The latch input then changes only just after q
+falls, half a period before the latch closes, so an edge of en can no longer meet its set-up window.
+run stays en or the gate, because a stopped oscillator gives no edge of q that a start could wait
+for. With ready high, a stop takes effect on the second falling edge of q after en falls, at most two
+periods later, and the clk pulses before it are whole q high phases. en low across a single falling
+edge of q, for less than a period, holds back one clk pulse and leaves the oscillator and ready
+running. ready and the first clk edge keep their edges, because en_synced is high from the second
+falling edge of q after the reset release.
+
+From revision be45e8d the stop bench drops en at -2, -0.5, 0.5 and 2 ns from the rising edge of q.
+On that revision (`signoff sim signoff/bedro.toml stop --corner CORNER --out runs/stop_CORNER`,
+extracted comparator and mirror) every point passed the q high phase at the edge and the next one
+whole to clk, and run fell on the second falling edge of q, 1.5 periods after en.
+
+| Corner | stop_pulse_share | Runs | CPU time |
+|---|---|---|---|
+| tt | 0.999997 | 5 | 172 s |
+| ss_cold | 0.999994 | 5 | 193 s |
+| ff_hot | 1.000000 | 5 | 187 s |
+
+On the same revision the logic testbench gave 0 failures in 6581 checks and no unknown output
+(`logic/logictb.sh`). The flow times the synchronised path (`logic/flow.sh`). en_synced reaches the
+gate latch 0.83 ns after the falling edge of q opens it, which the timer reports as time borrowed
+with a setup slack of 0 ns, against 15258.34 ns that the latch could borrow before it closes. The
+hold slack is 0.135 ns and detailed routing leaves no violation. The two flip-flops raise the
+disabled current at tt from 7.2 to 8.04 nA and the supply current from 0.648 to 0.651 uA
+(`signoff sim signoff/bedro.toml current disabled --corner tt`).
