@@ -1,5 +1,5 @@
 bedro disabled: supply current once en has stopped the running oscillator, taken from a transient
-.param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u
+.param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u enedge=10n
 .include $ROOT/benches/stopped.sp
 .include $ROOT/spice/bedro.spice
 .save i(vsupply) v(clk)

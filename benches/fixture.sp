@@ -1,13 +1,13 @@
 * bedro in its test fixture: supply through 1 ohm with 10 pF of chip decoupling at the pins, en
 * through 1 kohm from a source that follows the supply ramp (enabled=1) or stays low (enabled=0) and
-* falls in 10 ns at endrop, static trim pins through 1 kohm, clk loading a divide-by-two flip-flop on
+* falls in enedge seconds at endrop, static trim pins through 1 kohm, clk loading a divide-by-two flip-flop on
 * its own supply
 
 * supply
 vsupply supply 0 pwl(0 {vstart} {tramp} {vdd})
 rsupply supply vdd 1
 cdecoupling vdd 0 10p
-venable ensource 0 pwl(0 {vstart*enabled} {tramp} {vdd*enabled} {endrop} {vdd*enabled} {endrop + 10n} 0)
+venable ensource 0 pwl(0 {vstart*enabled} {tramp} {vdd*enabled} {endrop} {vdd*enabled} {endrop + enedge} 0)
 renable ensource en 1k
 
 * trim code, bit k high when floor(code / 2^k) is odd

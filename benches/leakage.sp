@@ -1,5 +1,5 @@
 bedro leakage: supply current of each leaf once en has stopped the running oscillator
-.param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u
+.param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u enedge=10n
 .include $ROOT/benches/stopped.sp
 .include $ROOT/build/records/bedro_leaves.spice
 .save i(vsupply) v(clk) i(v.xdut.vleaf_bias) i(v.xdut.vleaf_mirror) i(v.xdut.vleaf_timing)

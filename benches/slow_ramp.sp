@@ -1,5 +1,5 @@
 bedro slow ramp: 1 ms supply ramp from zero with en tied to the supply, supply at which the reference and the oscillator start
-.param code=13 enabled=1 vstart=0 endrop=1 tramp=1m
+.param code=13 enabled=1 vstart=0 endrop=1 enedge=10n tramp=1m
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,5 +1,5 @@
 bedro startup: 100 us supply ramp from zero with en tied to the supply, first valid clock edge and ready
-.param code=13 enabled=1 vstart=0 endrop=1 tramp=100u
+.param code=13 enabled=1 vstart=0 endrop=1 enedge=10n tramp=100u
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -3,7 +3,6 @@
 follows, as a share of its q high phase."""
 
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,24 +23,21 @@ REFERENCE_STOP = 55e-6
 # q edge of a dropping run taken as the reference edge when within this of it
 SAME_EDGE = 5e-9
 COLUMNS = ["clk", "en", "q", "run", "ready"]
-WORKERS = 2
+WORKERS = 1
 
 
 def deck_body(fall, stop, record_from):
-    """The oscillator deck from its steady start, with en falling through 1 kohm in 1 ns, centred on fall."""
+    """The oscillator deck from its steady start, with the fixture's en falling through 1 kohm in 1 ns,
+    centred on fall."""
     text = project_text(DECK).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     if text.count("\n.save") != 1:
         raise MeasurementError(f"{DECK} has no single .save line")
     setup = text.split("\n.save")[0]
 
-    # the fixture ties en to a rail through 1 kohm, so its two resistors give way to a source
-    source = (f"ven ensource 0 pwl(0 {{vdd}} {fall - EDGE / 2:.6e} {{vdd}} {fall + EDGE / 2:.6e} 0)\n"
-              "ren ensource en 1k")
-    setup, count = re.subn(r"(?m)^renhigh .*\n^renlow .*$", source, setup)
-    if count != 1 or "$ROOT" in setup:
-        raise MeasurementError(f"{DECK} has no single pair of en resistors, or an unread include")
+    if "$ROOT" in setup:
+        raise MeasurementError(f"{DECK} has an unread include")
     return "\n".join([
-        ".param code=13 locked=0 vstart={vdd} tramp=1n",
+        f".param code=13 enabled=1 locked=0 vstart={{vdd}} tramp=1n endrop={fall - EDGE / 2:.6e} enedge={EDGE:.6e}",
         setup,
         ".save v(clk) v(en) v(xdut.qclk) v(xdut.run) v(ready)",
         f".tran 100n {stop:.6e} {record_from:.6e}",
