@@ -41,6 +41,12 @@ module bedro_core #(
         r2 = R2_ROOM * (1.0 + R2_TC1 * (t - T_ROOM) + R2_TC2 * (t - T_ROOM) ** 2);
     endfunction
 
+    // effective ramp capacitance, moved over the grid as the nominal code's
+    function automatic real ramp_capacitance(input integer code, input real supply, input real t);
+        ramp_capacitance = capacitance(code) * on_grid(CAPACITANCE_NOMINAL, supply, t)
+                         / on_grid(CAPACITANCE_NOMINAL, VDD_CORNER, T_CORNER);
+    endfunction
+
     // comparator and latch delay, at the code's ramp slope
     function automatic real td(input integer code, input real supply, input real t);
         td = delay(code) * on_grid(DELAY_NOMINAL, supply, t) / on_grid(DELAY_NOMINAL, VDD_CORNER, T_CORNER);
@@ -52,7 +58,7 @@ module bedro_core #(
         real ratio, threshold;
         ratio = on_grid(COPY_RATIO, supply, t);
         threshold = r2(t) * on_grid(THRESHOLD_CURRENT, supply, t);
-        half_period = r2(t) * capacitance(code) * ratio * (1.0 + offset / threshold)
+        half_period = r2(t) * ramp_capacitance(code, supply, t) * ratio * (1.0 + offset / threshold)
                     + td(code, supply, t);
     endfunction
 

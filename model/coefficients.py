@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model coefficients from block simulations at the corner, then the model against the transistors.
+"""Model coefficients from block simulations on the model's supply and temperature grid, then the
+model against the transistors.
 
 Runs as the command of the model bench, once for each corner, in $SIGNOFF_DIR.
 """
@@ -18,222 +19,129 @@ from meas.waveform import MeasurementError  # noqa: E402
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (0.0, 27.0, 70.0)
 CODES = range(32)
-CHECKED_CODES = (0, 13, 31)
+BITS = 5
 NOMINAL_CODE = 13
-WORKERS = 4
-FIRST_SWAP = 14e-6
-TYPICAL_DELAY = 1.2e-6
+NOMINAL_SUPPLY = 1.2
+CHECKED_CODES = (0, 13, 31)
+CHECKED_TEMPERATURES = (0.0, 70.0)
+WORKERS = 2
 
-FRONT = """
-* supply, enable and reference
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-cdecoupling vdd 0 10p
-renable vdd en 1k
-xbias vdd 0 en vbp vbn bias_ok ibias1 ibias2 bedro_bias
-xmirror vdd 0 vbp vbn vth charge ibias1 ibias2 bedro_mirror
-cwvbp vbp 0 10f
-cwvbn vbn 0 10f
-cwvth vth 0 10f
-cwbias_ok bias_ok 0 10f
-"""
+# Every code after 0 adds exactly one trim bit to those of the codes before it, so the ramps give
+# each bit's step once, and codes 0, 13 and 31 are exact.
+RAMP_CODES = (0, 2, 4, 8, 13, 31)
 
-# the comparators load the threshold and ramp nodes as in the top level
-COMPARATORS = """
+# c2 starts at half of the 0.3 V threshold, which saves half of its first ramp. Comparator b has
+# settled long before the crossing.
+HALF_THRESHOLD = 0.15
+RAMP_LIMIT = 200e-6
+REFERENCE_LIMIT = 400e-6
+
+# core leaves as in spice/bedro.spice, ithr and ichg through ammeters
+LEAVES = """
+xbias vdd 0 run vbp vbn bias_ok ibias1 ibias2 bedro_bias
+xmirror vdd 0 vbp vbn copy charge ibias1 ibias2 bedro_mirror
+xtiming vdd 0 ichg vth vc1 vc2 q qn rstb trim0 trim1 trim2 trim3 trim4 bedro_timing
 xcmpa vdd 0 vc1 vth ibias1 r bedro_comparator
 xcmpb vdd 0 vc2 vth ibias2 s bedro_comparator
-cwibias1 ibias1 0 10f
-cwibias2 ibias2 0 10f
-cwvc1 vc1 0 10f
-cwvc2 vc2 0 10f
-cwr r 0 10f
-cws s 0 10f
+xlatch vdd 0 r s run bias_ok q qn rstb qclk rst_n bedro_latch
+vthreshold copy vth 0
+vcharge charge ichg 0
 """
 
-OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7\n"
+WIRES = ("vbp", "vbn", "bias_ok", "vth", "ichg", "ibias1", "ibias2", "vc1", "vc2", "r", "s", "q", "qn",
+         "rstb", "qclk", "rst_n", "run")
+
+RAMP_FIGURES = ("ithr", "vth_static", "ichg_mean", "duration", "delay_set", "delay_reset")
+
+OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7"
 
 
-def trim_sources(code):
+def supply():
+    return ["vsupply supply 0 {vdd}", "rsupply supply vdd 1", "cdecoupling vdd 0 10p"]
+
+
+def wires():
+    return [f"cw{net} {net} 0 10f" for net in WIRES]
+
+
+def trim(code):
     lines = []
-    for bit in range(5):
+    for bit in range(BITS):
         level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trimsrc{bit} 0 {level}\nrtrim{bit} trimsrc{bit} trim{bit} 1k")
-    return "\n".join(lines) + "\n"
+        lines += [f"vtrim{bit} trimsrc{bit} 0 {level}", f"rtrim{bit} trimsrc{bit} trim{bit} 1k"]
+    return lines
 
 
-def operating_point(hold):
-    """Copies and threshold: ithr into R2, ichg held at the voltage of its node during a ramp."""
-    front = FRONT.replace("xmirror vdd 0 vbp vbn vth", "xmirror vdd 0 vbp vbn vth_copy")
-    return front + COMPARATORS + f"""
-* ramps cleared, switches in the run state with c1 charging
-xtiming vdd 0 0 vth 0 0 vdd 0 0 0 0 0 0 0 bedro_timing
-vvc1 vc1 0 0
-vvc2 vc2 0 0
-vammeter charge charge_hold 0
-vhold charge_hold 0 {hold}
-vthreshold_current vth_copy vth 0
-.control
-set num_threads=1
-op
-let ithr = i(vthreshold_current)
-let ichg = i(vammeter)
-let vth = v(vth)
-echo "ithr = $&ithr"
-echo "ichg = $&ichg"
-echo "vth = $&vth"
-.endc
-"""
+def control(stop, measures, figures):
+    lines = [".control", "set num_threads=1", stop, "run"] + measures
+    lines += [f'echo "{name} = $&{name}"' for name in figures]
+    return lines + [".endc"]
 
 
-def ramp(code, swap, vdd):
-    """c2 charges from reset release at 1 us until the switches swap at 1 us + swap, then c1 ramps
-    to vth. Starting from a charged c2 keeps the charge that the ichg node gives to c1 at the swap,
-    0.5 % of the ramp at ff_hot."""
-    release, edge = 1e-6, 10e-9
-    flip = release + swap
-    stop = flip + 1.5 * swap + 5e-6
-    return FRONT + COMPARATORS + trim_sources(code) + f"""
-xtiming vdd 0 charge_timing vth vc1 vc2 q qn rstb trim0 trim1 trim2 trim3 trim4 bedro_timing
-vammeter charge charge_timing 0
-cwcharge charge_timing 0 10f
-vrstb rstb 0 pwl(0 {{vdd}} {release} {{vdd}} {release + edge} 0)
-vq q 0 pwl(0 0 {flip} 0 {flip + edge} {{vdd}})
-vqn qn 0 pwl(0 {{vdd}} {flip} {{vdd}} {flip + edge} 0)
-{OPTIONS}.tran 20n {stop} 0 100n
-.control
-set num_threads=1
-run
-meas tran start when v(qn)={vdd / 2} fall=1
-meas tran cross when v(vc1)=v(vth) rise=1
-meas tran node avg v(charge_timing) from=$&start to=$&cross
-let duration = cross - start
-echo "duration = $&duration"
-echo "node = $&node"
-.endc
-"""
-
-
-def delay(slope, threshold, vdd):
-    """Comparator b sets the latch on a c2 ramp, then comparator a resets it on a c1 ramp, each at
-    the slope of the code, through 1 kohm as from the switch. A ramp starts 0.1 V below vth after
-    2 us held there, because the comparator tracks the slow ramp below that."""
-    below, lead, hold = 0.1, 2e-6, 2e-6
-    start = threshold - below
-    start_b = 1e-6
-    drop = start_b + below / slope + lead
-    start_a = drop + hold
-    stop = start_a + below / slope + lead
-    return FRONT + COMPARATORS + f"""
-xlatch vdd 0 r s en bias_ok q qn rstb qclk rst_n bedro_latch
-xtiming vdd 0 0 vth 0 0 q qn rstb 0 0 0 0 0 bedro_timing
-cwq q 0 10f
-cwqn qn 0 10f
-cwrstb rstb 0 10f
-cwqclk qclk 0 10f
-cwrst_n rst_n 0 10f
-vrampb rampb 0 pwl(0 {start} {start_b} {start} {drop} {start + slope * (drop - start_b)} {drop + 0.1e-6} 0)
-rrampb rampb vc2 1k
-vrampa rampa 0 pwl(0 0 {drop} 0 {drop + 0.1e-6} {start} {start_a} {start} {stop} {start + slope * (stop - start_a)})
-rrampa rampa vc1 1k
-vammeter charge 0 0
-.ic v(xlatch.latch_q)=0 v(xlatch.latch_qb)={{vdd}}
-{OPTIONS}.tran 10n {stop} 0 50n
-.control
-set num_threads=1
-run
-meas tran cross_b when v(vc2)=v(vth) rise=1
-meas tran set when v(q)={vdd / 2} rise=1
-meas tran cross_a when v(vc1)=v(vth) rise=1 from={start_a}
-meas tran reset when v(q)={vdd / 2} fall=1 from={start_a}
-let delay_set = set - cross_b
-let delay_reset = reset - cross_a
-echo "delay_set = $&delay_set"
-echo "delay_reset = $&delay_reset"
-.endc
-"""
+def ramp(code, vdd):
+    """The core from a half-charged c2: comparator b sets the latch, c1 ramps from the swap to vth,
+    and comparator a resets the latch. ithr and vth are static at time zero, ichg is the mean current
+    of the c1 ramp."""
+    half = vdd / 2
+    # A measure named after a node hides that node from the measures after it.
+    measures = [
+        "meas tran cross_b when v(vc2)=v(vth) rise=1",
+        f"meas tran set when v(q)={half} rise=1",
+        "meas tran cross when v(vc1)=v(vth) rise=1",
+        f"meas tran reset when v(q)={half} fall=1",
+        "meas tran ithr find i(vthreshold) at=0",
+        "meas tran vth_static find v(vth) at=0",
+        "meas tran ichg_mean avg i(vcharge) from=set to=cross",
+        "let duration = cross - set",
+        "let delay_set = set - cross_b",
+        "let delay_reset = reset - cross",
+    ]
+    # Stop once q falls with c1 still charged, which only the reset of comparator a leaves. ngspice
+    # logs the stop as 'Too many iterations without convergence'; the data up to it are complete.
+    stop = f"stop when v(q) < {half} when v(vc1) > {HALF_THRESHOLD}"
+    return supply() + ["rrun vdd run 1k"] + trim(code) + LEAVES.strip().split("\n") + wires() + [
+        OPTIONS,
+        f".ic v(xlatch.latch_q)=0 v(xlatch.latch_qb)={{vdd}} v(vc2)={HALF_THRESHOLD}",
+        ".save v(q) v(vc1) v(vc2) v(vth) i(vthreshold) i(vcharge)",
+        f".tran 20n {RAMP_LIMIT} 0 100n",
+    ] + control(stop, measures, RAMP_FIGURES)
 
 
 def reference(vdd):
-    """en rises at 2 us with the supply settled; bias_ok rising at half the supply."""
-    enable = "venable enable_source 0 pwl(0 0 2u 0 2.01u {vdd})\nrenable enable_source en 1k"
-    return FRONT.replace("renable vdd en 1k", enable) + f"""
-xtiming vdd 0 0 vth 0 0 0 {{vdd}} {{vdd}} 0 0 0 0 0 bedro_timing
-vammeter charge 0 0
-xcmpa vdd 0 0 vth ibias1 r bedro_comparator
-xcmpb vdd 0 0 vth ibias2 s bedro_comparator
-{OPTIONS}.tran 100n 400u
-.control
-set num_threads=1
-run
-meas tran rise when v(bias_ok)={vdd / 2} rise=1
-let start = rise - 2u
-echo "bias_start = $&start"
-.endc
-"""
+    """run rises at 2 us with the supply settled; bias_ok rises at half the supply."""
+    half = vdd / 2
+    enable = ["vrun run_source 0 pwl(0 0 2u 0 2.01u {vdd})", "rrun run_source run 1k"]
+    measures = [f"meas tran rise when v(bias_ok)={half} rise=1", "let bias_start = rise - 2u"]
+    return supply() + enable + trim(NOMINAL_CODE) + LEAVES.strip().split("\n") + wires() + [
+        OPTIONS,
+        ".save v(bias_ok)",
+        f".tran 100n {REFERENCE_LIMIT}",
+    ] + control(f"stop when v(bias_ok) > {half}", measures, ("bias_start",))
 
 
-def simulate(name, temp, vdd, body, expected):
+def simulate(name, temp, vdd, lines, expected):
     """Writes and runs one deck; returns the figures that it echoes as name = number."""
     folder, status = run_deck(name, f"bedro model coefficient run {name}: {temp} C, {vdd} V", temp, vdd,
-                              body + "\n.end")
+                              "\n".join(lines) + "\n.end")
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
     missing = [key for key in expected if key not in figures]
     if status or re.search(r"(?mi)^error", text) or missing:
         raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
+    try:
+        return {key: float(figures[key]) for key in expected}
+    except ValueError:
+        raise MeasurementError(f"a figure of {name} is not a number, see {folder}/run.log")
+
+
+def ramp_run(code, vdd, temp):
+    name = f"ramp_code{code}_{vdd}V_{temp:g}C"
+    figures = simulate(name, temp, vdd, ramp(code, vdd), RAMP_FIGURES)
+    if not all(figures[key] > 0 for key in figures):
+        raise MeasurementError(f"{name} gives {figures}, not every figure positive")
+    figures["delay"] = (figures["delay_set"] + figures["delay_reset"]) / 2
     return figures
-
-
-def point_name(vdd, temp):
-    return f"{vdd}V_{temp:g}C"
-
-
-def grid_text(values):
-    lines = []
-    for index, quantity in enumerate(("COPY_RATIO", "THRESHOLD_CURRENT", "DELAY_NOMINAL")):
-        for s in range(3):
-            for k in range(3):
-                lines.append(f"            {9 * index + 3 * s + k}: grid = {values[quantity][s][k]:.9e};")
-    return "\n".join(lines)
-
-
-def coefficients_text(corner, r2, capacitance, delays, grid, bias_start, vdd, temp):
-    table = lambda values: "\n".join(f"            {code}: {{name}} = {value:.9e};" for code, value in enumerate(values))
-    return f"""// generated by model/coefficients.py from block simulations at corner {corner}; do not edit
-
-localparam real VDD_CORNER = {vdd};
-localparam real T_CORNER = {temp};
-localparam real R2_ROOM = {r2[0]:.9e};
-localparam real R2_TC1 = {r2[1]:.9e};
-localparam real R2_TC2 = {r2[2]:.9e};
-localparam real BIAS_START = {bias_start:.9e};
-localparam integer COPY_RATIO = 0, THRESHOLD_CURRENT = 1, DELAY_NOMINAL = 2;
-
-// effective ramp capacitance of each code
-function automatic real capacitance(input integer code);
-    case (code)
-{table(capacitance).format(name="capacitance")}
-        default: capacitance = 0.0;
-    endcase
-endfunction
-
-// comparator and latch delay of each code at the corner, set and reset averaged
-function automatic real delay(input integer code);
-    case (code)
-{table(delays).format(name="delay")}
-        default: delay = 0.0;
-    endcase
-endfunction
-
-// ithr/ichg, ithr and the nominal code's delay at 1.08, 1.2, 1.32 V by 0, 27, 70 C
-function automatic real grid(input integer quantity, input integer s, input integer k);
-    case (9 * quantity + 3 * s + k)
-{grid_text(grid)}
-        default: grid = 0.0;
-    endcase
-endfunction
-"""
 
 
 def fit_r2(temps, values):
@@ -245,6 +153,84 @@ def fit_r2(temps, values):
     b = a_num / (t2 - t0) / r1
     a = ((r2 - r1) / t2 / r1) - b * t2
     return r1, a, b
+
+
+def r2_at(r2, temp):
+    return r2[0] * (1 + r2[1] * (temp - 27.0) + r2[2] * (temp - 27.0) ** 2)
+
+
+def bit_steps(capacitance):
+    """Capacitance that each trim bit adds, from the ramp codes in their order."""
+    steps = {}
+    for code in RAMP_CODES[1:]:
+        bits = [bit for bit in range(BITS) if code >> bit & 1]
+        new = [bit for bit in bits if bit not in steps]
+        if len(new) != 1:
+            raise MeasurementError(f"ramp code {code} does not add exactly one trim bit")
+        steps[new[0]] = capacitance[code] - capacitance[0] - sum(steps[bit] for bit in bits if bit in steps)
+    return steps
+
+
+def quadratic(points, x):
+    """Lagrange quadratic through three (x, y) points."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+GRID_QUANTITIES = ("COPY_RATIO", "THRESHOLD_CURRENT", "DELAY_NOMINAL", "CAPACITANCE_NOMINAL")
+
+
+def grid_text(values):
+    lines = []
+    for index, quantity in enumerate(GRID_QUANTITIES):
+        for s in range(3):
+            for k in range(3):
+                lines.append(f"            {9 * index + 3 * s + k}: grid = {values[quantity][s][k]:.9e};")
+    return "\n".join(lines)
+
+
+def coefficients_text(corner, r2, capacitance, delays, grid, bias_start, vdd, temp):
+    def table(name, values):
+        return "\n".join(f"            {code}: {name} = {value:.9e};" for code, value in enumerate(values))
+
+    indices = ", ".join(f"{name} = {index}" for index, name in enumerate(GRID_QUANTITIES))
+    return f"""// generated by model/coefficients.py from block simulations at corner {corner}; do not edit
+
+localparam real VDD_CORNER = {vdd};
+localparam real T_CORNER = {temp};
+localparam real R2_ROOM = {r2[0]:.9e};
+localparam real R2_TC1 = {r2[1]:.9e};
+localparam real R2_TC2 = {r2[2]:.9e};
+localparam real BIAS_START = {bias_start:.9e};
+localparam integer {indices};
+
+// effective ramp capacitance of each code at the corner
+function automatic real capacitance(input integer code);
+    case (code)
+{table("capacitance", capacitance)}
+        default: capacitance = 0.0;
+    endcase
+endfunction
+
+// comparator and latch delay of each code at the corner, set and reset averaged
+function automatic real delay(input integer code);
+    case (code)
+{table("delay", delays)}
+        default: delay = 0.0;
+    endcase
+endfunction
+
+// ithr/ichg, ithr, the nominal code's delay and its effective ramp capacitance
+// at 1.08, 1.2, 1.32 V by 0, 27, 70 C
+function automatic real grid(input integer quantity, input integer s, input integer k);
+    case (9 * quantity + 3 * s + k)
+{grid_text(grid)}
+        default: grid = 0.0;
+    endcase
+endfunction
+"""
 
 
 def model_frequency(folder, code, vdd, temp):
@@ -275,68 +261,69 @@ def main():
 
     points = [(s, k) for s in range(3) for k in range(3)]
     corner_point = (SUPPLIES.index(vdd), TEMPERATURES.index(temp))
-    at = lambda point: (TEMPERATURES[point[1]], SUPPLIES[point[0]])
+    checked = [(code, vdd, temp) for code in CHECKED_CODES]
+    checked += [(NOMINAL_CODE, NOMINAL_SUPPLY, t) for t in CHECKED_TEMPERATURES
+                if (NOMINAL_CODE, NOMINAL_SUPPLY, t) not in checked]
+
+    # transistor runs first, as they are the longest
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        transistors = {code: pool.submit(frequency, f"transistors_code{code}", code, temp, vdd)
-                       for code in CHECKED_CODES}
-
-        # ramp of every code, each swapped in from a c2 charged to about vth
-        first = simulate("ramp_first", temp, vdd, ramp(NOMINAL_CODE, FIRST_SWAP, vdd), ("duration", "node"))
-        swaps = {code: first["duration"] * (1 + 0.02 * code) / (1 + 0.02 * NOMINAL_CODE) + TYPICAL_DELAY
-                 for code in CODES}
-        ramps = dict(zip(CODES, pool.map(
-            lambda code: simulate(f"ramp_code{code}", temp, vdd, ramp(code, swaps[code], vdd),
-                                  ("duration", "node")), CODES)))
-        hold = ramps[NOMINAL_CODE]["node"]
-
-        # copies and threshold on the grid, ichg held at its node's mean voltage during the ramp
-        operating = dict(zip(points, pool.map(
-            lambda point: simulate(f"op_{point_name(SUPPLIES[point[0]], TEMPERATURES[point[1]])}",
-                                   *at(point), operating_point(hold), ("ithr", "ichg", "vth")), points)))
-
-        # The effective capacitance brings the ramp time back with the static vth and ichg of the
-        # operating point, so it also holds the rise of vth that comparator a's input pair couples in
-        # during the ramp (about 1 % at tt) and the charge given at the swap.
-        static = operating[corner_point]
-        capacitance = [static["ichg"] * ramps[code]["duration"] / static["vth"] for code in CODES]
-
-        # delays of every code at the corner, and of the nominal code on the grid
-        def delay_run(run):
-            name, point, code = run
-            figures = operating[point]
-            slope = figures["ichg"] / capacitance[code]
-            return simulate(name, *at(point), delay(slope, figures["vth"], SUPPLIES[point[0]]),
-                            ("delay_set", "delay_reset"))
-
-        runs = [(f"delay_code{code}", corner_point, code) for code in CODES]
-        runs += [(f"delay_{point_name(*reversed(at(point)))}", point, NOMINAL_CODE)
-                 for point in points if point != corner_point]
+        transistors = {(code, supply, t): pool.submit(frequency, f"transistors_code{code}_{supply}V_{t:g}C",
+                                                      code, t, supply) for code, supply, t in checked}
+        grid_runs = {point: pool.submit(ramp_run, NOMINAL_CODE, SUPPLIES[point[0]], TEMPERATURES[point[1]])
+                     for point in points}
+        code_runs = {code: pool.submit(ramp_run, code, vdd, temp)
+                     for code in RAMP_CODES if code != NOMINAL_CODE}
         start = pool.submit(simulate, "reference", temp, vdd, reference(vdd), ("bias_start",))
-        results = list(pool.map(delay_run, runs))
-        delays = {(run[1], run[2]): (figures["delay_set"] + figures["delay_reset"]) / 2
-                  for run, figures in zip(runs, results)}
+        nominal = {point: run.result() for point, run in grid_runs.items()}
+        ramps = {code: run.result() for code, run in code_runs.items()}
+        ramps[NOMINAL_CODE] = nominal[corner_point]
         bias_start = start.result()["bias_start"]
-        measured = {code: transistors[code].result() for code in CHECKED_CODES}
+        measured = {point: run.result()[0] for point, run in transistors.items()}
 
-    r2 = fit_r2(TEMPERATURES, [operating[(1, k)]["vth"] / operating[(1, k)]["ithr"] for k in range(3)])
+    # R2 from the static vth and ithr at 1.2 V, and each point's threshold from it
+    middle = SUPPLIES.index(NOMINAL_SUPPLY)
+    r2 = fit_r2(TEMPERATURES, [nominal[(middle, k)]["vth_static"] / nominal[(middle, k)]["ithr"]
+                               for k in range(3)])
+    threshold = {(s, k): r2_at(r2, TEMPERATURES[k]) * nominal[(s, k)]["ithr"] for s, k in points}
+
+    # The effective capacitance brings the ramp time back with the static threshold and the mean ichg,
+    # so it holds the rise of vth that comparator a's input pair couples in, the charge given at the
+    # swap and the leakage of the off switches. Each of these moves with supply and temperature, so
+    # the nominal code's capacitance is kept on the grid too.
+    effective = {(s, k): nominal[(s, k)]["ichg_mean"] * nominal[(s, k)]["duration"] / threshold[(s, k)]
+                 for s, k in points}
+    scale = nominal[corner_point]["ichg_mean"] / threshold[corner_point]
+    measured_capacitance = {code: scale * ramps[code]["duration"] for code in RAMP_CODES}
+    steps = bit_steps(measured_capacitance)
+    capacitance = [measured_capacitance[0] + sum(steps[bit] for bit in range(BITS) if code >> bit & 1)
+                   for code in CODES]
+
+    # delay against capacitance through codes 0, 13 and 31
+    through = [(capacitance[code], ramps[code]["delay"]) for code in CHECKED_CODES]
+    delays = [quadratic(through, value) for value in capacitance]
+
+    def on_grid(value):
+        return [[value((s, k)) for k in range(3)] for s in range(3)]
+
     grid = {
-        "COPY_RATIO": [[operating[(s, k)]["ithr"] / operating[(s, k)]["ichg"] for k in range(3)] for s in range(3)],
-        "THRESHOLD_CURRENT": [[operating[(s, k)]["ithr"] for k in range(3)] for s in range(3)],
-        "DELAY_NOMINAL": [[delays[((s, k), NOMINAL_CODE)] for k in range(3)] for s in range(3)],
+        "COPY_RATIO": on_grid(lambda point: nominal[point]["ithr"] / nominal[point]["ichg_mean"]),
+        "THRESHOLD_CURRENT": on_grid(lambda point: nominal[point]["ithr"]),
+        "DELAY_NOMINAL": on_grid(lambda point: nominal[point]["delay"]),
+        "CAPACITANCE_NOMINAL": on_grid(lambda point: effective[point]),
     }
     with open(os.path.join(folder, "bedro_coefficients.svh"), "w") as handle:
-        handle.write(coefficients_text(corner, r2, capacitance, [delays[(corner_point, code)] for code in CODES],
-                                       grid, bias_start, vdd, temp))
+        handle.write(coefficients_text(corner, r2, capacitance, delays, grid, bias_start, vdd, temp))
 
     compile_model(folder)
     errors = []
-    for code in CHECKED_CODES:
-        model, _ = model_frequency(folder, code, vdd, temp)
-        circuit, _ = measured[code]
+    for code, supply, t in checked:
+        model, _ = model_frequency(folder, code, supply, t)
+        circuit = measured[(code, supply, t)]
         errors.append(100 * (model - circuit) / circuit)
-        print(f"code {code}: model {model:.2f} Hz, transistors {circuit:.2f} Hz")
+        print(f"code {code}, {supply} V, {t:g} C: model {model:.2f} Hz, transistors {circuit:.2f} Hz, "
+              f"{errors[-1]:+.3f} %")
     print(f"error_pct = {max(errors, key=abs):.4f}")
-    print(f"td_us = {1e6 * delays[(corner_point, NOMINAL_CODE)]:.4f}")
+    print(f"td_us = {1e6 * nominal[corner_point]['delay']:.4f}")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ module sweep_tb;
             for (int k = 0; k < 3; k++) begin
                 supply = grid_supply[s];
                 t = grid_temperature[k];
-                rc = dut.core.r2(t) * dut.core.capacitance(BUDGET_CODE)
+                rc = dut.core.r2(t) * dut.core.ramp_capacitance(BUDGET_CODE, supply, t)
                    * dut.core.on_grid(dut.core.COPY_RATIO, supply, t);
                 delay = dut.core.td(BUDGET_CODE, supply, t);
                 threshold = dut.core.r2(t) * dut.core.on_grid(dut.core.THRESHOLD_CURRENT, supply, t);
