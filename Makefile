@@ -100,8 +100,9 @@ outside: netlists
 
 # model sweeps of the three corners, every code on transistors, and the datasheet plots from both
 .PHONY: model-records allcodes corner-records plots
+# one corner at a time, because the model bench runs two ngspice processes of its own
 model-records: netlists layout
-	signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 3 --out runs/model_corners
+	signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 1 --out runs/model_corners
 	python3 model/records.py runs/model_corners runs/records
 
 allcodes: netlists layout
@@ -111,5 +112,13 @@ allcodes: netlists layout
 corner-records: netlists layout
 	signoff sim benches/records.toml current disabled slowramp --corner tt,ss_cold,ff_hot -j 6 --out runs/corner_records
 
-plots: pictures
-	python3 model/plots.py runs/records runs/allcodes/spec/allcodes/tt/allcodes.csv doc
+# matplotlib comes from the system where it is installed and from PyPI into build/plots otherwise,
+# since a fresh machine has neither it nor a user site to install it in
+PLOTS_PYTHON := build/plots/bin/python3
+
+$(PLOTS_PYTHON):
+	python3 -m venv --system-site-packages build/plots
+	$(PLOTS_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib || { rm -rf build/plots; exit 1; }
+
+plots: pictures $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) model/plots.py runs/records runs/allcodes/spec/allcodes/tt/allcodes.csv doc
