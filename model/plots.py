@@ -3,6 +3,7 @@
 writes are generated, do not edit them."""
 
 import os
+import subprocess
 import sys
 import textwrap
 
@@ -75,10 +76,23 @@ def save(fig, axes, note, path):
     plt.close(fig)
 
 
+def revision():
+    """Short revision of the checkout, marked when it has uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasurementError(f"no revision to name in the plots: {error}")
+    return f"{head} with uncommitted changes" if changes else head
+
+
 def main(records, allcodes, out):
     frequencies = {corner: model(records, corner) for corner in CORNERS}
     codes = {corner: best(frequencies[corner]) for corner in CORNERS}
-    source = f"model, coefficients of corners {', '.join(CORNERS)}"
+    source = (f"model, coefficients of corners {', '.join(CORNERS)} from make model-records, "
+              f"plotted at revision {revision()}")
     os.makedirs(out, exist_ok=True)
 
     # frequency against code
