@@ -26,7 +26,15 @@ with the transistors at code 13 at 0 and 70 C (1.2 V) as well as at codes 0, 13 
 corner, and model_agreement is the worst of these points.
 
 After the fix the ff_hot model gives -1.00 % for code 28 from 27 to 70 C at 1.2 V, and the
-transistors -1.04 % (`benches.trim.frequency` at 27, 0 and 70 C on the extracted core, same
-revision, outside the bench). The worst error of the model bench is -0.04 % at tt, -0.01 % at
-ss_cold and -0.13 % at ff_hot (code 0 at the corner), from
-`signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 1` on the extracted core.
+transistors -1.04 % (`benches.trim.frequency` at 27, 0 and 70 C on the extracted core, run by hand
+outside the bench with the coefficients of the run below). At revision ea433f1,
+`signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 1` on the extracted core gave
+these errors of the model against the transistors:
+
+| Point | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code 0 at the corner | -0.018 % | +0.008 % | -0.132 % |
+| Code 13 at the corner | -0.010 % | +0.005 % | -0.078 % |
+| Code 31 at the corner | -0.005 % | +0.002 % | -0.032 % |
+| Code 13 at 1.2 V, 0 C | +0.001 % | +0.004 % | -0.015 % |
+| Code 13 at 1.2 V, 70 C | -0.044 % | -0.014 % | -0.061 % |
