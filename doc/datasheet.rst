@@ -336,30 +336,38 @@ Enable
 ------
 
 en reaches the reference and the latch through run = en or gate, which bedro_ready drives, where
-gate is the clock-gate latch. It takes ready and en while q is low. en falling while clk is low
-closes the gate, so the next rising edge of q does not reach clk, and stops the oscillator at once:
-the reference turns off, the latch is held in reset with q low, both capacitors are cleared and
-ready falls. en falling while clk is high lets that high phase finish. The gate latch is closed then
-and holds run high, and the oscillator stops when q falls at the end of the phase. A pulse of en low
-that ends before that high phase does has no effect. A pulse of en low of any other length resets
-the oscillator and the logic. When en returns, the reference restarts, and ready and clk follow the
-sequence above. Before ready, clk stays low, so en falling then cuts no clk pulse either.
+gate is the clock-gate latch. en is asynchronous to the oscillator, so bedro_ready first passes it
+through two flip-flops clocked on the falling edge of q and reset by rst_n. The gate latch is open
+while q is low and takes ready and the synchronised en, which changes just after q falls, half a
+period before the latch closes. clk = q and gate therefore shows only whole q high phases, wherever
+en falls.
 
-en is asynchronous to the oscillator, so one window remains: en falling within the set-up time of
-the gate latch before q rises can leave a short clk pulse. With the first form of run (en or clk)
-the design review found that window to be 0.35 ns wide at tt and 0.7 ns at ss_cold, with pulses of
-0.4 to 1 ns that toggled the load flip-flop. In its scratch runs of the present form at ss_cold, two
-points 0.1 ns apart gave partial pulses of 0.24 and 0.91 V, and the load flip-flop did not toggle.
-These are scratch transients of the review, outside the committed benches. A system that must never
-see a short pulse should drop en only after a falling edge of clk, or ignore clk once it has dropped
-en.
+en falling is seen on the next falling edge of q and closes the gate on the one after it. run then
+falls, the reference turns off, the latch is held in reset with q low, both capacitors are cleared
+and ready falls. The oscillator stops within two periods of en falling, after at most two more whole
+clk pulses, and never cuts a clk pulse short. en rising starts the reference at once through run,
+because a stopped oscillator has no edge to synchronise on. ready and clk then follow the start-up
+sequence above, and the synchronised en is high from the second falling edge after reset, before
+ready on the sixth rising edge. A pulse of en low shorter than about one period can pass unseen by
+the synchroniser and has no effect.
 
-The logic testbench drops en early and late in a clk high phase, 1 ps before clk falls, in a clk
-low phase, 1 ps before q rises, before ready in both phases of q and while the reference starts,
-and raises it again after less than a half period at seven phases. It found no clk pulse shorter
-than the q phase it follows. Of its 5336 checks none failed, and no output was unknown after reset
-(rows logic_bench and logic_reset, ``signoff sim signoff/bedro.toml logictb`` on revision c3688e4,
-model with the committed tt coefficients).
+The stop bench (``benches/stop.py``, own row stop_pulse_share at ss_cold, where the set-up window of
+the gate latch is widest) runs the whole circuit from its steady start, finds a rising edge of q
+with ready high, drops en through 1 kohm with a 1 ns edge 2 ns and 0.5 ns before and after it, and
+prints the shortest clk high pulse as a share of the q high phase it follows. With en taken directly
+by the gate latch (the logic before this synchroniser) it printed 2.85e-6 at ss_cold: clk pulses of
+0.05 to 0.43 ns reached 0.61 to 1.12 V with en falling 0.155 to 0.245 ns before q
+(``doc/failures/clk-runt-on-disable.md``). With the synchroniser it printed 0.999997, 0.999994 and
+1.000000 at tt, ss_cold and ff_hot (extracted view, ``signoff sim signoff/bedro.toml stop`` on
+revision be45e8d). No transistor run drops en near a falling edge of q, where the synchroniser
+samples; the logic testbench covers that edge.
+
+The logic testbench drops en 1 us before, 1 ps before, on, 1 ps after and 1 us after both edges of
+q, early and late in a clk high phase, before ready and while the reference starts, brings it back
+between the two falling edges of a stop, just after a stop and a half period later, and checks that
+run rises with en on every start. It found no clk pulse shorter than the q phase it follows. Of its
+6581 checks none failed, and no output was unknown after reset (rows logic_bench and logic_reset,
+``logic/logictb.sh`` on revision b2739db, model with the committed tt coefficients).
 
 Supply current
 --------------

@@ -24,7 +24,8 @@ NOMINAL_CODE = 13
 NOMINAL_SUPPLY = 1.2
 CHECKED_CODES = (0, 13, 31)
 CHECKED_TEMPERATURES = (0.0, 70.0)
-WORKERS = 2
+# one ngspice run at a time, so that benches side by side stay within the cores
+WORKERS = 1
 
 # Every code after 0 adds exactly one trim bit to those of the codes before it, so the ramps give
 # each bit's step once, and codes 0, 13 and 31 are exact.
@@ -39,7 +40,7 @@ REFERENCE_LIMIT = 400e-6
 # core leaves as in spice/bedro.spice, ithr and ichg through ammeters
 LEAVES = """
 xbias vdd 0 run vbp vbn bias_ok ibias1 ibias2 bedro_bias
-xmirror vdd 0 vbp vbn copy charge ibias1 ibias2 bedro_mirror
+xmirror vdd 0 vbp copy charge ibias1 ibias2 bedro_mirror
 xtiming vdd 0 ichg vth vc1 vc2 q qn rstb trim0 trim1 trim2 trim3 trim4 bedro_timing
 xcmpa vdd 0 vc1 vth ibias1 r bedro_comparator
 xcmpb vdd 0 vc2 vth ibias2 s bedro_comparator
@@ -48,12 +49,12 @@ vthreshold copy vth 0
 vcharge charge ichg 0
 """
 
-WIRES = ("vbp", "vbn", "bias_ok", "vth", "ichg", "ibias1", "ibias2", "vc1", "vc2", "r", "s", "q", "qn",
+WIRES = ("vbp", "bias_ok", "vth", "ichg", "ibias1", "ibias2", "vc1", "vc2", "r", "s", "q", "qn",
          "rstb", "qclk", "rst_n", "run")
 
 RAMP_FIGURES = ("ithr", "vth_static", "ichg_mean", "duration", "delay_set", "delay_reset")
 
-OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7"
+OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"
 
 
 def supply():
