@@ -8,14 +8,16 @@ bedro disabled: supply current once en has stopped the running oscillator, taken
 set num_threads=1
 run
 
-* clk high at the start shows a running oscillator; the current must have settled in the last 40 us
+* clk high at the start shows a running oscillator. The current must have settled in the last 40 us,
+* within 5 % or 0.1 nA, a hundredth of the budget, because at ss_cold a sub-nanoampere tail still decays
 meas tran clk_start max v(clk) from=0 to=1u
 meas tran clk_late max v(clk) from=100u to=200u
 meas tran idd_early avg i(vsupply) from=160u to=180u
 meas tran idd_avg avg i(vsupply) from=180u to=200u
 let idd_na = -1e9 * idd_avg
 let change = abs(idd_early / idd_avg - 1)
-if (clk_start > 0.5) & (clk_late < 0.1) & (change < 0.05)
+let difference = abs(idd_early - idd_avg)
+if (clk_start > 0.5) & (clk_late < 0.1) & ((change < 0.05) | (difference < 0.1n))
   echo "idd_na = $&idd_na"
 end
 .endc

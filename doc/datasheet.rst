@@ -511,12 +511,12 @@ bedro_ready is synthesisable SystemVerilog (``logic/bedro_ready.sv``).
      - output
      - en or gate, the enable of bedro_bias and bedro_latch
 
-rst_n low clears the two-stage synchroniser, the two-bit count, ready and the gate latch at once.
-The latch is open while q is low and takes ready and en, so the gate only changes while q is low and
-clk passes whole high phases. The kit's clock-gate cells are dont_use in the flow, so the gate is a plain latch and an
+rst_n low clears both synchronisers, the two-bit count, ready and the gate latch at once. The en
+synchroniser samples en on the falling edge of q. The latch is open while q is low and takes ready
+and the synchronised en, so the gate only changes while q is low and clk passes whole high phases. The kit's clock-gate cells are dont_use in the flow, so the gate is a plain latch and an
 AND gate.
 
-Yosys maps the RTL to 19 kit cells (five sg13g2_dfrbpq_1, one sg13g2_dlhq_1, a tie cell, 385 um2), and
+Yosys maps the RTL to 23 kit cells (seven sg13g2_dfrbpq_1, one sg13g2_dlhq_1, a tie cell, 493.5 um2), and
 ``logic/spice.py`` writes that netlist as the SPICE subcircuit that the transistor-level top
 level uses at every corner. The routed block below adds 9 clock buffers, a clock inverter and 5
 repair buffers that the transistor runs do not hold.

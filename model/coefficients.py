@@ -54,7 +54,7 @@ WIRES = ("vbp", "bias_ok", "vth", "ichg", "ibias1", "ibias2", "vc1", "vc2", "r",
 
 RAMP_FIGURES = ("ithr", "vth_static", "ichg_mean", "duration", "delay_set", "delay_reset")
 
-OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=1e-15"
+OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15"
 
 
 def supply():

@@ -32,7 +32,7 @@ run ┘    └ bias_ok ─► rst_n = run · bias_ok ─────────
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
-| en | input | high runs the oscillator, low stops it, clears both timing capacitors, holds clk and ready low and cuts the current to leakage; en falling while clk is high takes effect when that high phase ends |
+| en | input | high runs the oscillator, low stops it, clears both timing capacitors, holds clk and ready low and cuts the current to leakage; en is synchronised on the falling edge of the latch, so a stop takes effect within two periods and never cuts a clk pulse short |
 | trim0 to trim4 | input | static trim code, bit k adds 2^k units of 2 % of Cmin to each timing capacitor, so a higher code lowers the frequency; nominal code 13 |
 | clk | output | 32.768 kHz clock, rail to rail, low while disabled and until ready; its first rising edge is the seventh of the latch after reset is released |
 | ready | output | rises on the sixth rising edge of the latch after reset is released |
@@ -42,11 +42,11 @@ run ┘    └ bias_ok ─► rst_n = run · bias_ok ─────────
 | Cell | View | Contents |
 |---|---|---|
 | bedro_bias | xschem | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss) and R1 = 720 kohm of rppd, a start-up branch released by a copy of the reference, the bias_ok detector, the enable switches and the pull-ups of the comparator tail references |
-| bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, and the two NMOS sinks for the comparators' tails, each three stacks of three unit devices |
+| bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, a copy of I/2 into an NMOS diode of its own in moderate inversion, and the two NMOS sinks for the comparators' tails, matched copies of that diode drawn common-centroid with it |
 | bedro_comparator | xschem, drawn | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
 | bedro_timing | xschem | R2 (3 Mohm of rppd) with 2 pF on vth, C1 and C2 of cap_cmim with their binary trim, steering and discharge switches |
 | bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs in reset, buffers for q, its inverse and the latch clock |
-| bedro_ready | SystemVerilog, kit cells | start-up logic: two-stage reset synchroniser, four counted edges, ready, a clock gate of a latch and an AND gate, and run = en or the gate, synthesised by Yosys to 19 kit cells for the transistor-level top and taken through the stock OpenROAD flow |
+| bedro_ready | SystemVerilog, kit cells | start-up logic: two-stage reset synchroniser, four counted edges, ready, a two-stage synchroniser of en on the falling edge of q, a clock gate of a latch and an AND gate, and run = en or the gate, synthesised by Yosys to 23 kit cells for the transistor-level top and taken through the stock OpenROAD flow |
 | bedro | SPICE | hand-written top level with 10 fF of estimated wire on every net between leaves |
 
 The schematics were first typed out by a short script and are edited as the source since then. The

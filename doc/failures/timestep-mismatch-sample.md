@@ -47,8 +47,9 @@ reltol times the charge and chgtol, whose default is 10 fC. The latch, buffer an
 to 10 fF, so a whole swing of such a node is about 1 to 10 fC, and the default chgtol left the step
 across the flip almost unbounded.
 
-Fix: the whole-circuit decks (oscillator, start-up and disabled) set chgtol=1e-15, which tightens the
-step control and loosens nothing. The three samples then ran to the end with reltol=1e-5, trtol=1,
-abstol=1e-13 and vntol=1e-7 kept. chgtol=1e-16 also mended them at about 35 % more CPU time. At tt the
-frequency moved by 0.003 % (32.7839 to 32.7832 kHz), and each edge of the clock takes about twice as
-many time points as before, which the shorter runs of the same revision more than pay for.
+Fix: the whole-circuit decks (oscillator, start-up, disabled and stop) and the model's block decks
+set chgtol=3e-15, which tightens the step control and loosens nothing. The three samples then ran to
+the end with reltol=1e-5, trtol=1, abstol=1e-13 and vntol=1e-7 kept. chgtol=1e-15 and 1e-16 mended
+them too. On one period of the whole circuit at tt a run took 25.9, 29.4 and 35.0 CPU-seconds with
+chgtol at 1e-14, 3e-15 and 1e-15, and the frequency differed by less than 0.002 % between them
+(32.5918, 32.5913 and 32.5911 kHz, mismatch sample 1 on the extracted core).
