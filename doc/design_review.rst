@@ -81,8 +81,9 @@ none) and the bench, test or run that covers it.
    * - R8
      - The CPU budget left out the start-up and mismatch runs.
      - moderate
-     - Start-up runs end at 1.2 ms, other transients start near steady state.
-     - CPU time per bench in the README, from the CI log.
+     - Start-up runs end 9.5 periods after the first clk edge, other transients start near steady
+       state and end on their clk edges (P1).
+     - CPU time per bench in the README, from the CI run.
    * - R9
      - The jitter estimate left out the thermal noise of the copies.
      - moderate
@@ -97,7 +98,7 @@ none) and the bench, test or run that covers it.
        (6.8 nA on the extracted core in the CI run of 9a3f7e7, 7.19 nA with the start-up logic
        placed, ``signoff sim`` of the disabled bench at tt). The planted fault
        latch_pulldown_polarity gates the pull-downs with rst_n. It was caught by that row until the
-       tail references were pulled up (A2), and is now listed in ``signoff/pending``.
+       tail references were pulled up (A2), and is now caught by clock_running (D4).
    * - R11
      - The charging copy has about 0.5 V of headroom behind the steering switch, not 0.8 V.
      - minor
@@ -153,18 +154,17 @@ none) and the bench, test or run that covers it.
      - The gate latch takes ready and en while q is low, and run = en or gate, so en low closes the
        gate before the next rising edge of q. A window of the gate latch's set-up time remains,
        because en is asynchronous, and the datasheet states it.
-     - Logic testbench: en dropped at eight phases, every clk high pulse a whole q high phase
-       (zero-delay model). The remaining window was seen in the review's scratch transients at
-       ss_cold only, partial pulses at two points 0.1 ns apart. Not covered by a committed bench.
+     - Superseded by D2: the window was measured by the stop bench (2.85e-6 of the q high phase at
+       ss_cold on revision 580ae36) and closed by the en synchroniser.
    * - A2
      - With the tail references pulled up while disabled, the comparator outputs no longer float
        with en low, so the planted fault latch_pulldown_polarity moved the disabled current by
        0.004 nA only and no longer fails its row.
      - serious
-     - None in the design, which is not made weaker for a fault. The fault stays, listed in
-       ``signoff/pending`` as a miss. A second slip, the R1 foot switch with its gate on vdd
-       (bias_foot_switch_on), is caught by the disabled_current row.
-     - disabled bench at tt on a patched copy: 19.6 nA against 7.19 nA.
+     - None in the design, which is not made weaker for a fault. With en high the slip stalls the
+       oscillator, and since D4 the stall is a figure that the own row clock_running fails.
+     - disabled bench at tt on a patched copy of the second slip: 19.6 nA against 7.19 nA. The
+       first slip is caught by clock_running (D4).
    * - A3
      - A die whose latch sticks with q high and the gate open keeps run high, so en cannot stop it.
      - minor

@@ -164,24 +164,28 @@ copy of the offset bench on the extracted cells, outside CI (`doc/failures/mirro
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice,
 xschem, KLayout, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
 (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make
-plots` also needs matplotlib for Python. The last line of a
+plots` installs matplotlib into a virtual environment under `build/` where Python lacks it. The last
+line of a
 `signoff run` is its verdict: only `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make osc` | main job: builds the netlists and runs the whole circuit at the typical corner (`signoff sim signoff/bedro.toml osc --corner tt`) |
-| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml`, then `signoff/bedro.toml` on the extracted view and, side by side with it, once more with `-D drawn=` on the schematics. The two logs are printed one after the other. |
+| `make osc` | main job: builds the netlists, the start-up logic and the drawn layouts, and runs the whole circuit at the typical corner (`signoff sim signoff/bedro.toml osc --corner tt`) |
+| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml`, then `signoff/bedro.toml` on the extracted view and, side by side with it, once more with `-D drawn=` on the schematics, each on half of the cores. The two logs are printed one after the other. |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets: `make gmid` (gm/ID and
+`.ci/run` checks the tools, installs what is missing, runs `make osc` on its clean clone and then
+`make test`. Every bench runs one ngspice process at a time, so that no more ngspice runs than cores
+go at once. Other targets: `make gmid` (gm/ID and
 Early-voltage curves), `make unit` (unit tests only), `make layout` and `make rules` (drawn cells and
 the own rule check), `make pictures` (layout pictures in `doc/`), `make crossings` and `make outside`
 (runs kept out of CI, recorded in `doc/design_review.rst`), `make mismatch200` (200 mismatch
 samples of the whole circuit at tt), `make coefficients` (the tt coefficients of the model, committed
 for the logic testbench), `make model-records` (the model bench at the three corners and the model
 swept over every code, supply and temperature), `make allcodes` (every trim code on transistors at
-tt), `make corner-records` (supply current with en high and low and a 1 ms supply ramp at every
-corner) and `make plots` (the datasheet's plots from the last two). Their results are recorded in
+tt), `make corner-records` (supply current with en high and low, the leakage of each leaf once
+disabled and a 1 ms supply ramp at every corner) and `make plots` (the datasheet's plots from the
+model records and the code sweep). Their results are recorded in
 `doc/datasheet.rst`.
 
 ## Model and logic
@@ -189,8 +193,8 @@ corner) and `make plots` (the datasheet's plots from the last two). Their result
 `model/bedro.sv` is the real-number model of the macro, with the start-up logic's RTL inside it.
 `model/coefficients.py` is the model bench: at each corner it simulates bedro_bias, bedro_mirror,
 bedro_timing, bedro_comparator and bedro_latch for the model's coefficients, runs the model in
-Icarus and the whole circuit on transistors at codes 0, 13 and 31, and prints the worst error
-(row model_agreement). `logic/bedro_tb.sv` is the self-checking testbench of the start-up logic
+Icarus and the whole circuit on transistors at codes 0, 13 and 31 at the corner and at code 13 at
+0 C and 70 C (1.2 V), and prints the worst error of the five points (row model_agreement). `logic/bedro_tb.sv` is the self-checking testbench of the start-up logic
 around the model (`logic/logictb.sh`, rows logic_bench and logic_reset), and `logic/flow.sh` runs
 bedro_ready through the kit's stock OpenROAD flow (rows logic_setup_slack, logic_hold_slack and
 logic_route). `logic/synth.tcl` and `logic/spice.py` write the synthesised gate netlist as the SPICE
@@ -203,7 +207,7 @@ turn a passing item into a failing one.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| latch input pull-downs gated by rst_n instead of reset (`latch_pulldown_polarity.patch`) | bedro | not caught since revision fcea690, listed in `signoff/pending`: with the tail references pulled up, the comparator outputs no longer float while en is low, and with en high the slip stalls the oscillator, which the benches report as a failed measurement |
+| latch input pull-downs gated by rst_n instead of reset (`latch_pulldown_polarity.patch`) | bedro | clock_running row: with en high the pull-downs hold r and s low and the oscillator stalls, so the osc bench counts no rising clk edge against the 3 of the row (with the tail references pulled up, the slip no longer moves the disabled current) |
 | switch at the foot of R1 with its gate on vdd (`bias_foot_switch_on.patch`) | bedro | disabled_current row: the 16 M2 units leak through R1 with en low, 19.6 nA at tt |
 | comparator substrate ties drawn as N-well ties (`comparator_substrate_ties.patch`) | bedro_comparator | own LU.b count of `layout/rules.py` |
 | trim3 and trim4 swapped where the top level wires the trim bus into bedro_timing (`top_trim_bits_swapped.patch`) | bedro | function_typical row: code 13 runs as code 21, about 11 % slow; the model, whose coefficients come from bedro_timing alone, no longer agrees either |
