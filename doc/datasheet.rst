@@ -372,12 +372,15 @@ run rises with en on every start. It found no clk pulse shorter than the q phase
 Supply current
 --------------
 
-The supply current is averaged over whole periods at code 13, with the load flip-flop on a supply
-of its own. The disabled current is taken from a transient with en held low, between 80 and 100 us.
-Both come from ``make corner-records`` on revision 7e107aa, extracted view. The specification sets
-1.2 uA at the typical corner (row supply_current), and the design budgets 10 nA with en low at tt
-(own row disabled_current). Neither row applies at ss_cold or ff_hot, so those columns are recorded
-only.
+The supply current is averaged over two whole periods at code 13, with the load flip-flop on a
+supply of its own. The disabled current is reached from a running oscillator: en falls 2 us into a
+run from the steady start, the oscillator stops within two periods, and the current is averaged
+from 180 to 200 us once it has settled within 5 % or 0.1 nA of the 20 us before. All figures come
+from ``signoff sim benches/records.toml current disabled leakage --corner tt,ss_cold,ff_hot`` on
+revision 0835277, extracted view, and agree with the CI run of revision 5e60d2a (0.688 uA, and
+6.68, 0.94 and 162.4 nA). The specification sets 1.2 uA at the typical corner (row
+supply_current), and the design budgets 10 nA with en low at tt (own row disabled_current, printed
+at every corner by the stretch row disabled_current_corners).
 
 .. list-table::
    :header-rows: 1
@@ -387,20 +390,57 @@ only.
      - ss_cold
      - ff_hot
    * - Supply current, en high
-     - 0.648 uA
-     - 0.487 uA
-     - 1.108 uA
+     - 0.688 uA
+     - 0.528 uA
+     - 1.165 uA
    * - Supply current, en low
-     - 7.2 nA
-     - no figure, see below
-     - 158 nA
+     - 6.68 nA
+     - 0.94 nA
+     - 162.4 nA
 
-At ss_cold the disabled deck stops because its operating point does not converge with everything
-off, so no figure was taken there. At ff_hot the leakage grows with the fast devices and 70 C to
-about twenty times the tt figure. Its split between the leaves was not measured there.
-At tt a scratch operating point of each leaf on a supply of its own gave 3.2 nA for the logic,
-3.2 nA for bedro_bias (1.5 nA of it the leakage of the two tail sinks, drawn through its pull-ups),
-0.3 nA for the latch and 0.04 nA for each comparator (``doc/failures/disabled-current-logic.md``).
+``benches/leakage.sp`` runs the same disabled transient on a copy of the top level with each leaf on
+a supply ammeter of its own (written by ``benches/leaves.py``). At ff_hot the leakage grows with
+the fast devices and 70 C to about 24 times the tt figure, and the start-up logic carries four
+fifths of it.
+
+.. list-table:: Disabled current by leaf
+   :header-rows: 1
+
+   * - Leaf (extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bedro_ready, 23 kit cells
+     - 4.06 nA
+     - 0.30 nA
+     - 128.0 nA
+   * - bedro_bias, with the pull-ups of the comparator tail references
+     - 2.17 nA
+     - 0.56 nA
+     - 21.6 nA
+   * - bedro_latch
+     - 0.34 nA
+     - 0.03 nA
+     - 11.1 nA
+   * - bedro_comparator, both
+     - 0.11 nA
+     - 0.05 nA
+     - 1.65 nA
+   * - bedro_mirror
+     - 0.002 nA
+     - below 0.001 nA
+     - 0.10 nA
+   * - bedro_timing
+     - 0
+     - 0
+     - 0
+   * - Total
+     - 6.68 nA
+     - 0.94 nA
+     - 162.4 nA
+
+bedro_timing draws nothing from vdd, because no device of it sits on its vdd pin: the steering
+switches have their wells on ichg. The ss_cold and ff_hot columns are held to no row.
 
 Area
 ----

@@ -63,7 +63,7 @@ time and types the wiring as rectangles and vias. `make layout` writes the GDS i
 | Cell | Size | Rows |
 |---|---|---|
 | bedro_comparator | 13.68 um x 45.83 um | input pair D M1a M2a M2b M1b D in an N-well on tail, NMOS row D M5a M3a M4a M6a M6b M4b M3b M5b D, PMOS rows D M7a M8a M8b M7b D and D M10a M9a M9b M10b D in the vdd well |
-| bedro_mirror | 38.66 um x 54.03 um | copies d a b b a d (a is ithr, b is ichg, d a dummy stack), each a stack of three 3u/10u, and three rows of sink stacks with ibias1 and ibias2 facing across a gap |
+| bedro_mirror | 38.66 um x 68.23 um | copies d a b c b a d (a is ithr, b is ichg, c the I/2 feeder of the sink diode, d a dummy stack), each a stack of three 3u/10u, and the sink diode r and the sinks 1 and 2 as folded stacks of six 1u/10u in the order r 1 2 2 1 r between dummy rows, with a vss shield between the sink buses |
 
 Each drawn cell has a configuration of its own, `signoff/bedro_comparator.toml` and
 `signoff/bedro_mirror.toml`, which runs the kit's KLayout DRC, LVS, extraction and one row on the
@@ -76,67 +76,71 @@ to Metal5 and TopMetal2. `make pictures` writes `doc/bedro_comparator.png` and
 
 ## Results
 
-The figures below come from the CI run of revision 9a3f7e7 (`.ci/run` on a clean clone, with an
-empty HOME, on an 8-core machine), at the corner named in each column. tt is 1.2 V and 27 C, ss_cold
-is ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim
-rows run every process corner at 1.2 V and 27 C, as the specification asks.
+The figures below come from the CI run of revision 5e60d2a (`.ci/run` on a clean clone, with an
+empty HOME, on an 8-core machine), at the corner named in each column. Later revisions change the
+order of the own rows, the pending list and the documents only, and simulate the same decks. tt is
+1.2 V and 27 C, ss_cold is ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C
+with bcs passives. The trim rows run every process corner at 1.2 V and 27 C, as the specification
+asks.
 
 Two views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), bedro_comparator
 and bedro_mirror are their extracted layouts and the other leaves are schematics with their 2 fF
 wire estimates. In the schematic view (`signoff run signoff/bedro.toml -D drawn=`) every leaf is its
 schematic, and the two drawn cells carry no wire estimate. Both views keep the 10 fF estimates of the
 top level. signoff labels every row "met on the schematic" in both runs, because bedro_bias,
-bedro_timing and bedro_latch are schematics in both. Both runs end SIGNOFF OPEN, with only the rows
-of `signoff/pending` open.
+bedro_timing and bedro_latch are schematics in both. Every row was met in both views. In that run
+both ended SIGNOFF FAIL only because `signoff/pending` still listed the planted fault
+latch_pulldown_polarity, which the row clock_running now catches, so the row was removed.
 
 | Figure (row) | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | +0.05 % | -0.56 % | +0.08 % |
-| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | +0.63 % | +0.10 % | -0.55 % |
-| Best trim code, trim | | extracted core | 13 | 2 | 28 |
-| Best trim code, trim | | schematic | 13 | 2 | 29 |
-| Drift over 0 to 70 C with that code, trim (temperature_drift) | ±2 % | extracted core | -0.31 % | -0.17 % | -1.04 % |
-| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.05 % | -0.03 % | +0.06 % |
-| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 24.00 % | 24.13 % | 23.79 % |
-| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.12 % | 21.18 % | 21.00 % |
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.78 kHz | 27.21 kHz | 39.69 kHz |
-| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.39 kHz | 13.60 kHz | 19.85 kHz |
-| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 50.00 % | 50.00 % | 50.00 % |
-| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.22 us | 1.50 us | 1.07 us |
-| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 32.81 kHz | 27.23 kHz | 39.71 kHz |
-| Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.639 uA | | |
-| Supply current with en low, disabled (disabled_current, own row) | at most 10 nA | extracted core | 6.8 nA | | |
-| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 72 us | 86 us | 52 us |
-| Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 82 us | 82 us | 78 us |
-| Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.7 nA | 76.8 nA | 128.3 nA |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.56 % | | |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.92 % | | |
-| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 2.83 mV | | |
-| Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | extracted core | 0.060 % | 0.065 % | 0.055 % |
-| Comparator open-loop gain in the oscillator's bias, gain (comparator_gain, own row) | at least 40 dB | extracted core | 44.19 dB | 44.00 dB | 43.88 dB |
+| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | -0.13 % | -0.64 % | -0.18 % |
+| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | +0.47 % | +0.02 % | +0.36 % |
+| Best trim code, trim | | both views | 13 | 2 | 28 |
+| Drift over 0 to 70 C with that code, trim (temperature_drift) | ±2 % | extracted core | -0.44 % | -0.29 % | -1.34 % |
+| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.07 % | -0.03 % | +0.08 % |
+| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 23.96 % | 24.11 % | 23.74 % |
+| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.09 % | 21.18 % | 20.98 % |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.73 kHz | 27.22 kHz | 39.44 kHz |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | schematic | 32.92 kHz | 27.38 kHz | 39.68 kHz |
+| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.36 kHz | 13.61 kHz | 19.72 kHz |
+| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 50.00 % | 50.00 % | 49.99 % |
+| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.25 us | 1.50 us | 1.17 us |
+| Rising clk edges of a run, osc (clock_running, own row) | at least 3 | both views | 3 | 3 | 3 |
+| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 33.10 kHz | 27.52 kHz | 39.83 kHz |
+| Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.688 uA | | |
+| Supply current once en has stopped the oscillator, disabled (disabled_current, own row at tt, printed at every corner) | at most 10 nA at tt | extracted core | 6.68 nA | 0.94 nA | 162.4 nA |
+| Shortest clk pulse after en falls near a rising edge of q, share of its q high phase, stop (stop_pulse_share, own row) | at least 0.9 | extracted core | | 0.999994 | |
+| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 256 us | 307 us | 204 us |
+| Rise of ready after the start of the ramp, startup | | extracted core | 225 us | 270 us | 178 us |
+| Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 83 us | 83 us | 79 us |
+| Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.6 nA | 76.7 nA | 128.2 nA |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.80 % | | |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.60 % | | |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | extracted core | -0.04 % | +0.01 % | -0.17 % |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | schematic | -0.05 % | -0.01 % | -0.19 % |
+| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 2.44 mV | | |
+| Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | extracted core | 0.054 % | 0.058 % | 0.049 % |
+| Comparator open-loop gain in the oscillator's bias, gain (comparator_gain, own row) | at least 40 dB | extracted core | 44.23 dB | 43.99 dB | 43.93 dB |
+| Logic testbench failures and unknown outputs, logictb (logic_bench, logic_reset) | 0 | model | 0 and 0 | | |
+| Worst setup and hold slack of the routed logic, flow (logic_setup_slack, logic_hold_slack) | at least 0 ns | routed logic | 0 ns and 0.135 ns | | |
+| Detailed-route violations, flow (logic_route) | 0 | routed logic | 0 | | |
 | Comparator alone, open-loop gain, comparator (comparator_alone_gain, own row of bedro_comparator.toml) | at least 40 dB | extracted | 44.23 dB | 43.78 dB | 43.99 dB |
-| Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.36 % | | |
+| Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.30 % | | |
 
-Revisions fcea690 to c3688e4 placed the start-up logic with its run path, and pull the comparator
-tail references up while disabled. The rows that this moves were run again one bench and one corner at a
-time on the extracted view: startup_time gave 254.8, 306.7 and 202.9 us at tt, ss_cold and ff_hot
-(the first clk edge now waits for ready), disabled_current 7.2 nA and supply_current 0.648 uA at tt.
-The new rows gave model_agreement +0.013, -0.013 and -0.032 %, logic_bench and logic_reset 0 and 0,
-logic_setup_slack 15257.6 ns, logic_hold_slack 0.139 ns and logic_route 0. `doc/datasheet.rst` holds
-these figures with their runs. `signoff/pending` holds one item in this revision, the planted fault
-latch_pulldown_polarity, which the design no longer lets any row catch (see Planted faults).
-
-Every other row of the schematic view was met too. Its untrimmed frequencies lie 0.6 % above the
-extracted ones, because td is 0.06 to 0.10 us shorter without the extracted wiring. The two frequency_sigma figures differ by more than the spread of a 30-sample
-sigma usually allows. Outside CI, a second draw of 30 samples of the extracted core (`--seed 7`)
-gave 0.70 %, and 200 samples (`make mismatch200`) gave 0.69 %, so the CI draw of 0.56 % is a low one.
-The schematic view was not run with more samples, so its 0.92 % is not checked against a larger draw.
-Both lie well inside the specification's 2 %.
+The setup slack of 0 ns is time that the gate latch borrows: the synchronised en reaches it 0.83 ns
+after the falling edge of q opens it, against 15258 ns that it could borrow before it closes.
+The schematic view's untrimmed frequencies lie 0.5 to 0.6 % above the extracted ones, because td is
+0.07 to 0.10 us shorter without the extracted wiring. For the same 30 seeds the frequency_sigma of
+the extracted core was 0.69 % before the sinks got a diode of their own (`signoff sim
+signoff/bedro.toml mismatch --corner tt` on revision 89a5638, outside CI) and is 0.80 % after. The
+drift over temperature at ff_hot moved from -1.04 % to -1.34 % with the same change, while td at
+ff_hot grew by 0.1 us. Its split into terms has not been made yet.
 
 The drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (28
-devices and 6 ports for bedro_comparator, 42 devices and 8 ports for bedro_mirror). Extraction adds
-42.6 fF of wiring to bedro_comparator and 124.3 fF to bedro_mirror. `make rules` counts zero LU.b
-and wide-metal spacing violations in both.
+devices and 6 ports for bedro_comparator, 63 devices and 7 ports for bedro_mirror). Extraction adds
+42.6 fF of wiring to bedro_comparator and 175.9 fF to bedro_mirror. `make rules` counts zero LU.b
+and wide-metal spacing violations in both. Both configurations end SIGNOFF PASS.
 
 ## Comparator sizing
 
@@ -215,48 +219,48 @@ turn a passing item into a failing one.
 
 ## CPU time
 
-The CI run of revision 9a3f7e7 took 20 min 56 s of wall time and 140 min of CPU time on 8 cores.
-Each `signoff run` of `signoff/bedro.toml` spent 610 s (extracted core) and 585 s (schematic view)
-in its spec check, and each drawn cell's configuration under a minute. The table gives the wall
-seconds of each bench and corner in the extracted-core run, from the times of the files in its run
-folders, with eight runs side by side. Each ngspice run uses one thread. The trim and line benches
-run their independent points side by side (up to four ngspice runs), so their CPU time is higher
-than their wall time. `benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on
-this revision. Revisions fcea690 to 3dfe06e add the model bench at every corner (three whole-circuit runs of
-150 us and about 80 short block runs each, about 9 CPU minutes per corner), the logic testbench
-(seconds), the flow (about a minute) and three faults, in both runs of `signoff/bedro.toml`. The
-model bench alone at tt took 182 s of wall time and 705 s of CPU time (`signoff sim` on revision
-bf44264, with the extraction of the drawn cells). `make test` runs the two views of
-`signoff/bedro.toml` side by side, so that the long benches of one fill the cores that the other
-leaves idle.
+The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
+machine with two cores finishes within CI's 120 minutes. On a clean clone of revision 5e60d2a with an
+empty HOME on an 8-core machine, it took 143.8 CPU-minutes (8564 s of user and 63 s of system time
+of every process, from `/usr/bin/time -v .ci/run`) and 21 min 46 s of wall time. The stop bench then
+started last and ran alone for its last 3 minutes, so later revisions put its row first among the
+own rows, because signoff starts the runs in the order of the rows. FINAL_RUN_LINE
 
-`.ci/run` on a clean clone of revision 934aaeb, with an empty HOME on an 8-core machine, took
-55 min 52 s of wall time, against the 30 minutes that CI aims at. Both runs ended SIGNOFF OPEN with
-only the item of `signoff/pending` open, and every row was met in both views. Their spec checks took
-3210 s and 3206 s side by side. The whole-circuit transients are slower since the start-up logic's
-kit cells were placed in them, and with both runs loading the cores each start-up run took 27 to
-39 minutes, each model bench run 14 minutes and each trim or line run up to 26 minutes. The
-time-outs of those benches were raised after that run (startup 80, model 40, trim and line 60
-minutes), since the start-up run at ff_hot of the schematic view had come within a minute of its
-40, and only after its priority and that of its twin in the other view were raised by hand
-(`renice`) in their last minutes. Bringing the CI time
-back to 30 minutes is not done in this revision. Its largest items are the three start-up runs and
-the 30 mismatch samples of each view. The table below is from the run of 9a3f7e7.
+Every bench runs one ngspice process at a time, and each view of `signoff/bedro.toml` has half of the
+cores, so no more ngspice runs than cores go at once and a run's wall time is its CPU time. The table
+gives the minutes of each bench and corner in the run of 5e60d2a, from the times of the files in its
+run folders, for the extracted core and the schematic view.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| osc, steady start, 150 us | 82 | 58 | 70 |
-| osc, locked start (locked=1, for lockup_recovery) | 42 | 38 | 48 |
-| trim (search, two temperatures, codes 0 and 31) | 166 | 241 | 314 |
-| line (search and two supplies) | 163 | 272 | 258 |
-| current | 53 | | |
-| startup (1.2 ms) | 397 | 345 | 446 |
-| bias | 14 | 11 | 13 |
-| mismatch (30 samples of 100 us, sum) | 1040 | | |
-| offset (30 samples, sum) | 148 | | |
-| noise | 8 | 14 | 10 |
-| gain | 6 | 5 | 5 |
-| disabled | 7 | | |
+| Bench | Runs | tt | ss_cold | ff_hot | Extracted core | Schematic view |
+|---|---|---|---|---|---|---|
+| mismatch, one period, 30 samples | 30 | 14.8 | | | 14.8 | 14.7 |
+| startup, 9.5 periods after the first clk edge | 3 | 4.2 | 4.0 | 4.0 | 12.2 | 11.9 |
+| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.6 | 3.9 | 3.6 | 11.0 | 11.0 |
+| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 2.2 | 2.8 | 2.7 | 7.7 | 7.7 |
+| line, code 13, the search, 1.08 V and 1.32 V | 12 | 1.3 | 2.5 | 2.0 | 5.8 | 5.8 |
+| stop, five runs | 5 | | 4.6 | | 4.6 | 4.4 |
+| osc, three rising edges, locked=0 and locked=1 | 6 | 1.6 | 1.7 | 1.7 | 5.0 | 5.0 |
+| disabled | 3 | 1.0 | 1.0 | 0.9 | 2.9 | 2.9 |
+| faults, four patched copies | 6 | | | | 2.7 | 2.6 |
+| offset, 30 samples | 30 | 1.7 | | | 1.7 | 1.6 |
+| current | 1 | 0.9 | | | 0.9 | 1.0 |
+| flow | 1 | 0.8 | | | 0.8 | 0.8 |
+| bias, noise, gain, logictb | 10 | 0.3 | 0.3 | 0.3 | 0.9 | 1.0 |
+| total of the benches | | | | | 71.1 | 70.5 |
+
+The rest, about 2 CPU-minutes, is `make osc` at the start of the run, the build, the unit tests,
+the own rule check and the configurations of the two drawn cells.
+
+The cost came down from about 240 CPU-minutes on revision e05190d in these steps. Each
+whole-circuit deck stops on its own clk edges (`stop when` in its control section) instead of
+running a fixed time: osc and current end just past the third rising clk edge, and the mismatch,
+trim, line and model runs read one period between two falling edges of clk (`benches/period.sp`).
+The start-up run ends 9.5 periods after the first clk edge instead of at 1.2 ms. The trim search
+takes codes 0, 13 and 31, which the span rows need anyway, predicts the code from them and stops
+once a code lies within half a step of the target. The model bench runs 20 decks a corner instead
+of 86. The charge tolerance chgtol=3e-15 that keeps the mismatch samples running costs about 13 %
+of each whole-circuit run against the default (`doc/failures/timestep-mismatch-sample.md`).
+`benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on this revision.
 
 ## Runs outside CI
 
@@ -267,10 +271,10 @@ and ff transistors each with the passives of the other extreme. Every row of
 sink fault C1 recorded there.
 
 `make outside` runs two benches of `benches/outside_ci.toml`. The mirror schematic alone over 30
-mismatch samples gives a sigma of ichg/ithr of 0.40 % at tt. With the supply settled and en raised
-at 200 us, bias_ok rises 11.6, 15.6 and 9.1 us after en, and the reference current settles within 5 %
-26.1, 30.2 and 23.4 us after en at tt, ss_cold and ff_hot. Both come from the schematic, in a run of
-revision 9a3f7e7.
+mismatch samples gives a sigma of ichg/ithr of 0.35 % and of ibias1/ibias2 of 0.57 % at tt (revision
+55d4d7d). With the supply settled and en raised at 200 us, bias_ok rises 11.6, 15.6 and 9.1 us after
+en, and the reference current settles within 5 % 26.1, 30.2 and 23.4 us after en at tt, ss_cold and
+ff_hot (schematic, revision 9a3f7e7, before the mirror change; not run again).
 
 `make mismatch200` runs the mismatch bench of the extracted core over 200 fixed-seed samples at tt.
 On revision 9a3f7e7 every sample ran to the end, and the frequency sigma/mean was 0.69 % (32.19 to
