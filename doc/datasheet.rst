@@ -75,9 +75,12 @@ Frequency and trim
 ------------------
 
 The table gives the untrimmed frequency at codes 0, 13 and 31 on the whole circuit at each
-corner's own supply and temperature, with the model beside it. Both come from the model bench of
-``make model-records`` on revision 7e107aa (extracted view for the transistors, model with
-coefficients of the same corner).
+corner's own supply and temperature, and at code 13 at 1.2 V and 0 C and 70 C, with the model's
+error beside each. Both come from the model bench of ``make model-records`` on revision 0835277
+(extracted view for the transistors, model with the coefficients of the same corner), whose figures
+equal those of the CI run of 5e60d2a. The model is calibrated at the corner's own supply and
+temperature. The points at 1.2 V, 0 C and 70 C lie off that point and show how far the model holds
+away from it.
 
 .. list-table::
    :header-rows: 1
@@ -86,70 +89,86 @@ coefficients of the same corner).
      - tt
      - ss_cold
      - ff_hot
-   * - Code 0, transistors
-     - 40.653 kHz
-     - 33.758 kHz
-     - 49.094 kHz
-   * - Code 13, transistors
-     - 32.784 kHz
-     - 27.209 kHz
-     - 39.693 kHz
-   * - Code 31, transistors
-     - 25.861 kHz
-     - 21.455 kHz
-     - 31.364 kHz
-   * - Model against transistors, worst of the three codes (row model_agreement, within 1 %)
-     - +0.013 %
-     - -0.013 %
-     - -0.032 %
-   * - td at code 13, comparator runs of the model bench
-     - 1.222 us
-     - 1.507 us
-     - 1.073 us
-   * - Duty cycle at code 13, transistors
-     - 50.00 %
-     - 50.00 %
-     - 50.00 %
+   * - Code 0 at the corner, transistors
+     - 40.568 kHz
+     - 33.769 kHz
+     - 48.749 kHz
+   * - Code 13 at the corner, transistors
+     - 32.726 kHz
+     - 27.218 kHz
+     - 39.439 kHz
+   * - Code 31 at the corner, transistors
+     - 25.822 kHz
+     - 21.461 kHz
+     - 31.182 kHz
+   * - Code 13 at 1.2 V and 0 C, transistors
+     - 32.751 kHz
+     - 27.218 kHz
+     - 40.081 kHz
+   * - Code 13 at 1.2 V and 70 C, transistors
+     - 32.580 kHz
+     - 27.113 kHz
+     - 39.471 kHz
+   * - Model against transistors at codes 0, 13 and 31 at the corner
+     - -0.010, -0.007, -0.004 %
+     - +0.015, +0.007, +0.002 %
+     - -0.174, -0.095, -0.030 %
+   * - Model against transistors at code 13, 1.2 V, 0 C and 70 C (off the calibration point)
+     - +0.004, -0.044 %
+     - +0.007, -0.014 %
+     - -0.013, -0.079 %
+   * - Worst of the five (row model_agreement, within 1 %)
+     - -0.044 %
+     - +0.015 %
+     - -0.174 %
+   * - td at code 13, ramp runs of the model bench
+     - 1.252 us
+     - 1.498 us
+     - 1.173 us
 
-The trim step is about 1.5 % of the period per code, and the span from code 13 is +23.6 to +24.2 %
-(code 0) and -21.0 to -21.2 % (code 31) at 1.2 V and 27 C on the model of every corner, against the
-18 % that the trim rows require.
+The duty cycle at code 13 is 50.00, 50.00 and 49.99 % on the transistors (osc bench, CI run of
+5e60d2a). The trim step is about 1.5 % of the period per code, and the span from code 13 is +23.6 to
++24.2 % (code 0) and -20.9 to -21.2 % (code 31) at 1.2 V and 27 C on the model of every corner,
+against the 18 % that the trim rows require.
 
 The next table holds the trimmed oscillator from the model sweeps of the same run: the best code at
 1.2 V and 27 C, its error, and with that code held the change over 0 to 70 C at 1.2 V, over 1.08 to
 1.32 V at 27 C, and the worst error from 32.768 kHz over the whole grid of supply and temperature.
+The model lies within 0.1 % of the transistors at the points compared above, and the drift rows of
+CI give the transistors' own figures beside it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model)
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Best code at 1.2 V, 27 C
-     - 13
-     - 2
-     - 28
-   * - Its error from 32.768 kHz
-     - +0.06 %
-     - -0.53 %
-     - -0.28 %
-   * - Change over 0 to 70 C, 1.2 V
-     - -0.25 %
-     - -0.14 %
-     - -0.68 %
-   * - Change over 1.08 to 1.32 V, 27 C
+   * - Best code at 1.2 V, 27 C (model; trim bench on transistors)
+     - 13; 13
+     - 2; 2
+     - 28; 28
+   * - Its error from 32.768 kHz (model; transistors)
+     - -0.14 %; -0.13 %
+     - -0.61 %; -0.64 %
+     - -0.24 %; -0.18 %
+   * - Change over 0 to 70 C, 1.2 V (model; transistors, row temperature_drift)
+     - -0.48 %; -0.44 %
+     - -0.28 %; -0.29 %
+     - -1.28 %; -1.34 %
+   * - Change over 1.08 to 1.32 V, 27 C (model)
+     - -0.08 %
      - -0.04 %
-     - -0.03 %
-     - -0.05 %
-   * - Worst error over 0 to 70 C and 1.08 to 1.32 V
-     - -0.26 %
-     - -0.69 %
-     - -1.00 %
+     - +0.09 %
+   * - Worst error over 0 to 70 C and 1.08 to 1.32 V (model)
+     - -0.72 %
+     - -0.95 %
+     - -1.59 %
 
-The trim and line benches of CI find the best code on transistors at every corner (13, 2 and 28 on
-the extracted view in the CI run of revision 9a3f7e7, before the start-up logic was placed, which
-does not change the period). ss_cold lands on code 2, so only two codes of margin remain below it.
+The transistor figures are those of the trim bench in the CI run of revision 5e60d2a (extracted
+view). ss_cold lands on code 2, so only two codes of margin remain below it. At ff_hot the trimmed
+part leaves the ±1 % band over the full range of supply and temperature, mostly from the drift over
+temperature, which the specification bounds at ±2 %.
 
 Error budget
 ------------
@@ -158,10 +177,10 @@ The untrimmed error at code 13 is split into three parts at each corner's own su
 temperature. The RC part is the change of the ramp R2 C ithr/ichg from its tt value, the delay part
 the change of td from its tt value, and the centring the error of tt itself. The parts multiply to
 the total. The offset part is the spread from the input offsets of the two comparators, each of
-which moves its half period by Vos over the ramp slope. It uses the offset sigma of 2.83 mV from
-the offset bench (30 samples, extracted, CI run of revision 9a3f7e7), since the comparator and its
-bias have not changed. The ramp and td come from the model's coefficients (``make model-records``,
-revision 7e107aa), the slope from vth over the ramp time.
+which moves its half period by Vos over the ramp slope. It uses the offset sigma of 2.44 mV from the
+offset bench (30 samples, extracted, CI run of revision 5e60d2a). The ramp and td come from the
+model's coefficients (``make model-records``, revision 0835277), the slope from vth over the ramp
+time.
 
 .. list-table:: Before trim, code 13
    :header-rows: 1
@@ -173,38 +192,40 @@ revision 7e107aa), the slope from vth over the ramp time.
    * - Ramp R2 C ithr/ichg
      - 14.03 us
      - 16.87 us
-     - 11.53 us
+     - 11.52 us
    * - td
-     - 1.22 us
-     - 1.51 us
-     - 1.07 us
+     - 1.25 us
+     - 1.50 us
+     - 1.17 us
    * - RC spread
      - 0.00 %
-     - -15.71 %
-     - +19.63 %
+     - -15.69 %
+     - +19.65 %
    * - Comparator delay
      - 0.00 %
-     - -1.55 %
-     - +1.19 %
+     - -1.34 %
+     - +0.63 %
    * - Centring
-     - +0.06 %
-     - +0.06 %
-     - +0.06 %
+     - -0.14 %
+     - -0.14 %
+     - -0.14 %
    * - Total
-     - +0.06 %
-     - -16.97 %
-     - +21.13 %
+     - -0.14 %
+     - -16.93 %
+     - +20.24 %
    * - Offset, 1 sigma
-     - 0.64 %
-     - 0.73 %
-     - 0.53 %
+     - 0.55 %
+     - 0.63 %
+     - 0.45 %
    * - Offset, 3 sigma
-     - 1.91 %
-     - 2.19 %
-     - 1.58 %
+     - 1.65 %
+     - 1.90 %
+     - 1.35 %
 
-The offset part alone, 0.64 % at tt, agrees with the whole-circuit mismatch bench once the copy
-ratio (0.36 %, row copy_ratio_sigma) is added in quadrature (0.73 % against 0.68 % over the 200 samples of ``make mismatch200`` below).
+The offset part alone, 0.55 % at tt, and the copy ratio (0.30 %, row copy_ratio_sigma) add in
+quadrature to 0.63 %, against a frequency sigma of 0.80 % over the 30 samples of the mismatch bench
+(CI run of 5e60d2a) and MISMATCH200_SIGMA over the 200 samples of ``make mismatch200`` below. The
+rest is the mismatch of the sinks and of R2, C1 and C2, which the sum leaves out.
 
 Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
 remains is the quantization of the trim, the drift of the oscillator over supply and temperature,
@@ -220,30 +241,31 @@ hot. That last row assumes an offset constant over temperature, which the model 
      - ss_cold
      - ff_hot
    * - Quantization, error of the best code
-     - +0.06 %
-     - -0.53 %
-     - -0.28 %
-   * - Temperature, 0 to 70 C
-     - -0.25 %
      - -0.14 %
-     - -0.68 %
+     - -0.61 %
+     - -0.24 %
+   * - Temperature, 0 to 70 C
+     - -0.48 %
+     - -0.28 %
+     - -1.28 %
    * - Supply, 1.08 to 1.32 V
+     - -0.08 %
      - -0.04 %
-     - -0.03 %
-     - -0.05 %
+     - +0.09 %
    * - Offset share, 3 sigma, 0 C and 70 C
-     - +0.18 %, -0.25 %
-     - +0.19 %, -0.24 %
-     - +0.18 %, -0.27 %
+     - +0.16 %, -0.22 %
+     - +0.17 %, -0.22 %
+     - +0.16 %, -0.23 %
 
 Trim procedure
 --------------
 
 The period is close to linear in the trim code, because each code adds the same unit of
 capacitance and td grows only slowly with the ramp time. On the model of every corner (``make
-model-records``, revision 7e107aa, 1.2 V and 27 C) the period departs from the straight line
-through codes 0 and 31 by at most 0.22 of a code step, and one step is 1.47 to 1.50 % of the period
-at code 13.
+model-records``, revision 0835277, 1.2 V and 27 C) the period departs from the straight line
+through codes 0 and 31 by at most 0.15 of a code step, and one step is 1.50 to 1.53 % of the period
+at code 13. The trim bench of CI follows the same procedure on transistors: codes 0, 13 and 31,
+then the code they predict and its neighbour where the error exceeds half a step.
 
 The trim is made at 1.2 V and 27 C with the part enabled and ready high, counting clk against a
 reference clock over enough periods that the count resolves 0.1 % (for example 1024 periods against
@@ -258,7 +280,7 @@ a 1 MHz reference).
 A tester that can afford one measurement only sets code 13, measures T13 and programs
 n = 13 + round((30.518 us / T13 - 1) / 0.0149), using the step of the tt model. On the model of
 each corner both procedures give the best code (13, 2 and 28 at tt, ss_cold and ff_hot), with the
-errors of the table above. Mismatch moves the period of a part by 0.7 % (1 sigma), about half a
+errors of the table above. Mismatch moves the period of a part by 0.8 % (1 sigma), about half a
 step, so the one-point procedure should be followed by the check of step 3.
 
 Start-up and ready
@@ -279,23 +301,27 @@ and the first clk edge 6.5 periods after it, and clk shows only whole periods.
      - ss_cold
      - ff_hot
    * - ready rises
-     - 224.3 us
-     - 270.0 us
-     - 177.7 us
+     - 225.1 us
+     - 269.8 us
+     - 178.4 us
    * - First valid clk edge (row startup_time, at most 1000 us)
-     - 254.8 us
-     - 306.7 us
-     - 202.9 us
+     - 255.6 us
+     - 306.6 us
+     - 203.8 us
 
-These come from the startup bench, ``signoff sim signoff/bedro.toml startup`` at each corner, on
-revision 7e107aa at ss_cold and ff_hot and on fcea690 at tt, whose circuit is the same. A valid edge is one after which every period lies within 1 % of the settled
-period. On a 100 us ramp the reference releases the reset about 56 us after the ramp starts at tt
-(224.3 us less 5.5 periods of 30.5 us).
+These come from the startup bench in the CI run of revision 5e60d2a, extracted view. The run ends
+9.5 periods after the first clk edge. A valid edge is one after which every period lies within 1 %
+of the settled period, the mean of the last four, and at least eight periods must follow it. In
+that run every period from the first clk edge on lay within 0.002 % of the settled one at every
+corner, so the first clk edge is the valid one. On a 100 us ramp the reference releases the reset
+about 57 us after the ramp starts at tt (225.1 us less 5.5 periods of 30.6 us).
 
 On a slow ramp the reference and the oscillator start well below the operating range. The slow-ramp
 bench raises the supply from zero to its corner value over 1 ms with en tied to it, and reads the
 supply at the rise of bias_ok, at the first rising edge of q and at the rise of ready (extracted
-view, code 13). tt and ss_cold come from ``make corner-records`` on revision 7e107aa. Its ff_hot
+view, code 13). This bench was not run again after the en synchroniser and the sink diode were
+added, so the table is from the earlier design. tt and ss_cold come from ``make corner-records`` on
+revision 7e107aa. Its ff_hot
 run ran out of its 40 minutes while the machine was loaded, so the bench was given 90 minutes and
 run again at ff_hot. That run took the crossings at the start of the ramp, where every node sits
 near half of a supply of a few mV, so the deck now counts crossings once the supply passes 0.3 V,
@@ -448,7 +474,7 @@ Area
 The comparator and the mirror are drawn (``make layout``). The other leaves have no layout yet,
 so their area is estimated from the device areas of their schematics: MIM capacitors at 1.1 times
 their plate area, rppd resistors at twice their body area for the spacing between strips, and
-MOS devices at 2.5 times their gate area, as the drawn mirror came out at 2.3 times. The start-up
+MOS devices at 2.5 times their gate area, as the first drawn mirror came out at 2.3 times. The start-up
 logic is counted at its cell area over a placement density of 0.6.
 
 .. list-table::
@@ -461,8 +487,8 @@ logic is counted at its cell area over a placement density of 0.6.
      - drawn, 13.68 x 45.83 um
      - 2 x 627 um2
    * - bedro_mirror
-     - drawn, 38.66 x 54.03 um
-     - 2089 um2
+     - drawn, 38.66 x 68.23 um
+     - 2638 um2
    * - bedro_timing
      - estimate, 9231 um2 of MIM, 2940 um2 of rppd
      - 16030 um2
@@ -473,14 +499,14 @@ logic is counted at its cell area over a placement density of 0.6.
      - estimate
      - 200 um2
    * - bedro_ready
-     - 385 um2 of kit cells after synthesis
-     - 640 um2
+     - 493.5 um2 of kit cells after synthesis
+     - 823 um2
    * - Sum
      - 
-     - 23790 um2
+     - 24525 um2
    * - Macro, with 25 % for top-level wiring, guard rings and pins
      - estimate
-     - 0.030 mm2 (about 175 x 170 um)
+     - 0.031 mm2 (about 175 x 175 um)
 
 The timing capacitors and R2 take two thirds of the macro. The stock OpenROAD flow places and routes
 bedro_ready on its own in a die of 100.8 x 100.8 um, because the platform's power grid needs a core
@@ -503,23 +529,31 @@ error budget. With both at zero the duty cycle is 50 %.
    * - Coefficient
      - Block simulation
    * - R2(T), as R2(27 C) and a quadratic temperature coefficient
-     - operating point of bedro_bias, bedro_mirror and bedro_timing at 0, 27 and 70 C: vth over ithr
+     - static vth over ithr at time zero of the nominal code's ramp at 1.2 V and 0, 27 and 70 C
    * - ithr/ichg and ithr on 1.08, 1.2, 1.32 V by 0, 27, 70 C
-     - the same operating points, ichg held at its node's mean voltage during a ramp
-   * - C(code) for every code
-     - a ramp of each code in bedro_timing, fed by the mirror and loaded by both comparators, started
-       from a swap after c2 has charged, as in the oscillator
+     - ithr at time zero and the mean ichg during the c1 ramp of the nominal code at each grid point
+   * - effective ramp capacitance of code 13 on the same grid
+     - ichg times the ramp time over the static threshold, from the same nine ramps, so that the
+       kick-back of comparator a onto vth, the charge given at the swap and the leakage of the off
+       switches move with supply and temperature
+   * - C(code) for every code at the corner
+     - ramps of codes 0, 2, 4, 8, 13 and 31 at the corner, each adding one trim bit to the codes
+       before it, so that each bit's step is measured once; every code is scaled over the grid like
+       code 13
    * - td(code) at the corner, td(13) on the grid
-     - comparator b setting and comparator a resetting bedro_latch on ramps through 1 kohm at each
-       code's slope
+     - the same ramp runs: the core with its latch, from a c2 half charged, comparator b setting and
+       comparator a resetting the latch; td between codes follows a quadratic in C through codes 0,
+       13 and 31
    * - bias start time
-     - en raised on bedro_bias with the supply settled
+     - run raised on the core with the supply settled, up to the rise of bias_ok
 
-The model bench runs those simulations at the corner, the model in Icarus and the whole circuit on
-transistors at codes 0, 13 and 31, and prints the worst error (row model_agreement, within 1 % at
-every corner) and td at code 13. A copy of the tt coefficients is committed as
-``model/bedro_coefficients.svh`` for the logic testbench (``make coefficients``). Quantities between
-the grid points are interpolated quadratically in supply and temperature.
+The model bench runs those 15 decks at the corner, the model in Icarus, and the whole circuit on
+transistors at codes 0, 13 and 31 at the corner and at code 13 at 1.2 V and 0 C and 70 C. It prints
+the worst error of the five points (row model_agreement, within 1 % at every corner) and td at code
+13. A copy of the tt coefficients is committed as ``model/bedro_coefficients.svh`` for the logic
+testbench (``make coefficients``). Quantities between the grid points are interpolated
+quadratically in supply and temperature. The model's error off its calibration point is the error
+at 0 C and 70 C in the table under Frequency and trim.
 
 Start-up logic
 --------------
