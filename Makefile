@@ -106,9 +106,8 @@ outside: netlists
 
 # model sweeps of the three corners, every code on transistors, and the datasheet plots from both
 .PHONY: model-records allcodes corner-records plots
-# one corner at a time, because the model bench runs two ngspice processes of its own
 model-records: netlists layout
-	signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 1 --out runs/model_corners
+	signoff sim signoff/bedro.toml model --corner tt,ss_cold,ff_hot -j 3 --out runs/model_corners
 	python3 model/records.py runs/model_corners runs/records
 
 allcodes: netlists layout

@@ -7,11 +7,11 @@ JOBS=${JOBS:-$(nproc)}
 out=build/cpu_times
 rm -rf "$out" && mkdir -p "$out"
 
-points=("mismatch tt")
-for bench in osc trim line startup bias noise gain; do
+points=("mismatch tt" "stop ss_cold")
+for bench in osc trim line startup bias noise gain model disabled; do
     for corner in tt ss_cold ff_hot; do points+=("$bench $corner"); done
 done
-for bench in current offset disabled; do points+=("$bench tt"); done
+for bench in current offset; do points+=("$bench tt"); done
 
 measure() {
     local bench=$1 corner=$2

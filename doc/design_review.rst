@@ -8,8 +8,11 @@ start-up logic changed the architecture: en now reaches the reference and the la
 which bedro_ready drives, and bedro_bias pulls the comparator tail references up while disabled.
 That change was reviewed by a reviewer with no part in it, who had the specification, the plan and
 the change, read the netlists and ran scratch transients of the whole circuit. The review added A1
-to A3. Each finding below is kept with its failing case, its severity, the fix (or the reason for
-none) and the bench, test or run that covers it.
+to A3. A later review read the landed design as a designer would and ran it outside the project's
+benches (a clean-clone CI run, the whole circuit at further corners, en edges and disabled states),
+then read the plan for the work beyond the specification. It added D1 to D5 and P1. Each finding
+below is kept with its failing case, its severity, the fix (or the reason for none) and the bench,
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +174,72 @@ none) and the bench, test or run that covers it.
      - None needed. In a working circuit q is high for one half period at most. The datasheet says
        that en low takes effect at the end of a clk high phase.
      - Shown by the review only on a defective circuit (the slip of A2 with en high).
+   * - D1
+     - ff_hot, code 28 held, 0 to 70 C at 1.2 V: the extracted core drifted -1.04 %, the model
+       -0.68 %. The model took each code's ramp capacitance at the corner's own supply and
+       temperature, so the terms that it absorbs (leakage of the off switches, the kick-back of
+       comparator a onto vth, the charge given at the swap) were held at that point, and
+       model_agreement compared only that point.
+     - moderate
+     - The nominal code's effective capacitance is taken on the model's 3 by 3 grid of supply and
+       temperature like the copy ratio, ithr and td, and scales every code. The model bench also
+       compares code 13 at 0 C and 70 C (1.2 V), and model_agreement is the worst of its five
+       points (``doc/failures/model-calibration-point.md``).
+     - Row model_agreement: -0.04, +0.01 and -0.17 % (extracted) and -0.05, -0.01 and -0.19 % (schematic) at tt, ss_cold
+       and ff_hot in the CI run of revision 5e60d2a. For the case itself the model now gives
+       -1.00 % against -1.04 % on the transistors (revision ea433f1, before the mirror change).
+   * - D2
+     - ss_cold, extracted core, ready high, en falling through 1 kohm with a 1 ns edge about 0.1 ns
+       before a rising edge of q: a clk pulse of 0.2 ns reaching 0.99 V. The gate latch took the
+       asynchronous en directly.
+     - serious
+     - en passes two flip-flops on the falling edge of q, reset by rst_n, and the gate latch takes
+       ready and the synchronised en, which changes only while q is low. run stays en or the gate.
+       The flow times the synchronised path (``doc/failures/clk-runt-on-disable.md``).
+     - Stop bench (``benches/stop.py``, own row stop_pulse_share, at least 0.9 at ss_cold): en
+       dropped 2 and 0.5 ns before and after a rising edge of q on the whole circuit. It printed
+       2.85e-6 on the earlier logic (revision 580ae36) and 0.999994 (extracted) and
+       0.999995 (schematic) in the CI run of revision 5e60d2a. Logic testbench: en at and
+       around both edges of q, 6581 checks, no failure.
+   * - D3
+     - The disabled bench at ss_cold: the operating point with everything off did not converge,
+       so the disabled current had no figure there.
+     - moderate
+     - The disabled state is reached from a running oscillator: en falls 2 us into a run from the
+       steady start, and the current is taken 160 to 200 us later, once it has settled within 5 %
+       or 0.1 nA. No operating point with everything off is needed.
+     - Row disabled_current at tt and the printed stretch row disabled_current_corners at every
+       corner: 6.68, 0.94 and 162.4 nA (extracted, tt, ss_cold and ff_hot, CI run of revision 5e60d2a).
+       The leakage of each leaf at ff_hot is in the datasheet (``benches/leakage.sp``).
+   * - D4
+     - The planted slip latch_pulldown_polarity holds r and s low with en high and stalls the
+       oscillator. The osc measurement exited with an error, which signoff counts as a crash and
+       not as a catch, so the fault stayed a listed miss.
+     - moderate
+     - meas/osc.py prints the count of rising clk edges of every complete run, and only that count
+       when the clock gives too few edges, while a missing, cut or garbled file still fails. The
+       own row clock_running holds it at 3 or more. The whole-circuit decks stop on clk edges and
+       run a stalled circuit to their cap once.
+     - Row clock_running at every corner. The fault latch_pulldown_polarity now names that row
+       and is caught: clock_running fell from 3 to 0 rising edges at every corner in both views in the CI run of revision 5e60d2a.
+   * - D5
+     - 200 samples of the mismatch bench at tt on revision e05190d lost samples 47, 154 and 181 to
+       'timestep too small' at edges of the clock, while the 30 of CI passed.
+     - moderate
+     - chgtol=3e-15 in every whole-circuit deck. The default of 10 fC left the step across the
+       latch flip, whose nodes hold 1 to 10 fF, almost unbounded. No tolerance is loosened
+       (``doc/failures/timestep-mismatch-sample.md``).
+     - ``make mismatch200`` on revision 0835277: MM200_TEXT.
+   * - P1
+     - The CPU budget: 120 CPU-minutes is 15 minutes on 8 cores, not 20, and CI then spent about
+       240 CPU-minutes. A later machine may have two cores.
+     - moderate
+     - The whole of .ci/run within 160 CPU-minutes and 20 minutes on 8 cores, from shorter runs
+       (each whole-circuit run ends on its clk edges, start-up 9.5 periods after the first clk
+       edge), a trim search predicted from codes 0, 13 and 31, the model's five transistor runs of
+       one period, and one ngspice run a bench at a time with each view on half of the cores.
+       No row, corner, sample or view is dropped.
+     - FINAL_CPU_TEXT. The README gives the CPU time of each bench.
 
 Crossings
 ---------

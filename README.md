@@ -287,11 +287,11 @@ On revision 9a3f7e7 every sample ran to the end, and the frequency sigma/mean wa
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written top level bedro.spice with its estimated wire loads |
 | layout/ | drawing scripts of bedro_comparator and bedro_mirror, the own rule check and the picture script |
-| benches/ | ngspice decks, their shared fixtures, the trim search, the CPU-time script and the configurations of the runs kept out of CI |
+| benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the trim search, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
 | sizing/ | gm/ID and Early-voltage decks and the comparator sizing script |
 | signoff/ | configurations, the corners of the drawn blocks, the locked limits copy and the pending list |
 | tests/ | unit tests with their cases, and the planted faults in `faults/` |
-| logic/ | bedro_ready, its synthesis script and SPICE writer, its testbench and the flow script with its configuration |
+| logic/ | bedro_ready, its synthesis script and SPICE writer, the writer of the steady-start state of its flip-flops, its testbench and the flow script with its configuration |
 | model/ | real-number model, the coefficient bench, the measurement and sweep testbenches, the records and plot scripts, and the committed tt coefficients |
 | doc/ | datasheet (`datasheet.rst`), design review table (`design_review.rst`), design-failure notes (`failures/`), pictures of the drawn cells and the datasheet's plots |
