@@ -14,9 +14,9 @@ frequency depends on R2 C, on the copy ratio and on td. A 5-bit trim adds capaci
 capacitors. The start-up logic bedro_ready counts the first edges after reset, raises ready and
 gates the clock so that clk shows only whole periods.
 
-Every figure below is tagged with its view and its run. Runs of revisions fcea690 and 7e107aa
-used the first form of the enable path (run = en or clk, see Enable). Revision 3dfe06e changed only
-that path, so the oscillator, the start-up with en high and the model are the same in all three. "Extracted" means bedro_comparator and
+Every figure below is tagged with its view and its run. Most come from the CI run of revision
+5e60d2a and from records of revision 0835277, which simulate the same decks and circuits as the
+final revision. Figures of earlier revisions say so where they stand. "Extracted" means bedro_comparator and
 bedro_mirror as extracted from their drawn layouts, with the other leaves as schematics, which is
 the default view of ``signoff/bedro.toml``. "Schematic" means every leaf as its schematic. "Model"
 means the real-number model ``model/bedro.sv`` with coefficients from block simulations at the named
@@ -224,7 +224,7 @@ time.
 
 The offset part alone, 0.55 % at tt, and the copy ratio (0.30 %, row copy_ratio_sigma) add in
 quadrature to 0.63 %, against a frequency sigma of 0.80 % over the 30 samples of the mismatch bench
-(CI run of 5e60d2a) and MISMATCH200_SIGMA over the 200 samples of ``make mismatch200`` below. The
+(CI run of 5e60d2a) and 0.75 % over the 200 samples of ``make mismatch200`` below. The
 rest is the mismatch of the sinks and of R2, C1 and C2, which the sum leaves out.
 
 Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
@@ -596,7 +596,7 @@ level uses at every corner. The routed block below adds 9 clock buffers, a clock
 repair buffers that the transistor runs do not hold.
 
 ``logic/flow.sh`` runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a
-5 % derate on cell and net delays (``signoff sim signoff/bedro.toml flow`` on revision 3dfe06e).
+5 % derate on cell and net delays (flow bench in the CI run of revision 5e60d2a).
 
 .. list-table::
    :header-rows: 1
@@ -604,18 +604,22 @@ repair buffers that the transistor runs do not hold.
    * - Figure (row)
      - Value
    * - Worst setup slack, slow corner (logic_setup_slack)
-     - 15257.6 ns
+     - 0 ns, time borrowed by the gate latch
    * - Worst hold slack, fast corner (logic_hold_slack)
-     - 0.139 ns
+     - 0.135 ns
    * - Detailed-route violations (logic_route)
      - 0
    * - Cells after routing, without fill
-     - 33, 530 um2
+     - 39, 662 um2
 
-The flow does not time the gating check of the AND gate. The gate latch is transparent only while q
-is low, so the gate output can change only then, one latch delay after q falls. The rst_n input is
-a false path, because q is held low by the same reset and its first rising edge comes a half period
-after the release. en and run are false paths to the analog enable.
+The synchronised en reaches the gate latch 0.83 ns after the falling edge of q opens it, so the
+timer reports that path as time borrowed with a setup slack of 0 ns, against 15258 ns that the latch
+could borrow before the next rising edge of q closes it. The path from en_sampled to en_synced has
+30516 ns of setup slack. en into the first synchroniser stage has no input delay, because en is
+asynchronous. The flow does not time the gating check of the AND gate. The gate latch is
+transparent only while q is low, so the gate output can change only then, one latch delay after q
+falls. The rst_n input is a false path, because q is held low by the same reset and its first rising
+edge comes a half period after the release. run is a false path to the analog enable.
 
 Records
 -------
@@ -631,28 +635,28 @@ failures included.
      - View, revision
      - Result
    * - ``make allcodes``: every trim code on the whole circuit at tt, 1.2 V and 27 C
-     - extracted, 7e107aa
-     - Frequency falls with every code, from 40.653 kHz at code 0 to 25.861 kHz at code 31. The
-       step lies between 1.14 and 1.80 % of the frequency. The span from code 13 is +24.00 % and
-       -21.12 %, the best code is 13 at +0.05 %, and the tt model agrees with every code within
-       0.013 %.
+     - extracted, 0835277
+     - Frequency falls with every code, from 40.568 kHz at code 0 to 25.822 kHz at code 31. The
+       step lies between 1.14 and 1.79 % of the frequency. The span from code 13 is +23.96 % and
+       -21.09 %, the best code is 13 at -0.13 %, and the tt model agrees with every code within
+       0.03 %.
    * - ``make model-records``: the model over every code, 1.08 to 1.32 V in 30 mV steps and 0 to
        70 C, at each corner
-     - model, 7e107aa
+     - model, 0835277
      - Frequency falls with code at every supply and temperature of every corner. The trimmed
        figures are in the tables above. With the best code held, the worst error over the grid is
-       -0.26 % at tt, -0.69 % at ss_cold and -1.00 % at ff_hot.
+       -0.72 % at tt, -0.95 % at ss_cold and -1.59 % at ff_hot.
    * - ``make mismatch200``: 200 fixed-seed mismatch samples of the whole circuit at tt, code 13
-     - extracted, 7e107aa
-     - Every sample ran to the end. The frequency sigma over mean is 0.68 % (row frequency_sigma
-       holds 2 %), from 32.23 to 33.42 kHz. The duty cycle lies between 49.09 and 50.76 %, and td
-       between 0.87 and 1.60 us.
-   * - ``make corner-records``: supply current with en high and low, and a 1 ms supply ramp, at
-       every corner
-     - extracted, 7e107aa and a93670b
-     - Recorded under supply current and start-up. The disabled deck does not converge at ss_cold.
-       The slow ramp at ff_hot first ran out of time and then measured at the start of the ramp,
-       see start-up.
+     - extracted, 0835277
+     - Every sample ran to the end. The frequency sigma over mean is 0.75 % (row frequency_sigma
+       holds 2 %), from 32.14 to 33.23 kHz. The duty cycle lies between 48.92 and 50.87 %, and td
+       between 0.94 and 1.60 us. On revision e05190d three samples had stopped with 'timestep too
+       small' (``doc/failures/timestep-mismatch-sample.md``).
+   * - ``make corner-records``: supply current with en high and low, the leakage of each leaf once
+       disabled, and a 1 ms supply ramp, at every corner
+     - extracted, 0835277 (current, disabled, leakage), 7e107aa and a93670b (slow ramp)
+     - Recorded under supply current and start-up. The slow ramp was not run again on the present
+       circuit.
 
 Plots
 -----

@@ -229,7 +229,8 @@ test or run that covers it.
      - chgtol=3e-15 in every whole-circuit deck. The default of 10 fC left the step across the
        latch flip, whose nodes hold 1 to 10 fF, almost unbounded. No tolerance is loosened
        (``doc/failures/timestep-mismatch-sample.md``).
-     - ``make mismatch200`` on revision 0835277: MM200_TEXT.
+     - ``make mismatch200`` on revision 0835277, whose decks and circuits are those of the final
+       revision: all 200 samples ran to the end, sigma/mean 0.75 %, 32.14 to 33.23 kHz.
    * - P1
      - The CPU budget: 120 CPU-minutes is 15 minutes on 8 cores, not 20, and CI then spent about
        240 CPU-minutes. A later machine may have two cores.

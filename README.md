@@ -277,8 +277,11 @@ en, and the reference current settles within 5 % 26.1, 30.2 and 23.4 us after en
 ff_hot (schematic, revision 9a3f7e7, before the mirror change; not run again).
 
 `make mismatch200` runs the mismatch bench of the extracted core over 200 fixed-seed samples at tt.
-On revision 9a3f7e7 every sample ran to the end, and the frequency sigma/mean was 0.69 % (32.19 to
-33.55 kHz), with 15 min of wall time on 8 cores.
+On revision 0835277, whose decks and circuits are those of the final revision, every sample ran to
+the end. The frequency sigma/mean was 0.75 % (32.14 to 33.23 kHz), the duty cycle 48.92 to 50.87 %
+and td 0.94 to 1.60 us, in 92 CPU-minutes (19 min of wall time with five runs at a time beside
+other runs). On revision e05190d, before the charge tolerance, samples 47, 154 and 181 had stopped
+with 'timestep too small'.
 
 ## Files
 

@@ -52,4 +52,6 @@ set chgtol=3e-15, which tightens the step control and loosens nothing. The three
 the end with reltol=1e-5, trtol=1, abstol=1e-13 and vntol=1e-7 kept. chgtol=1e-15 and 1e-16 mended
 them too. On one period of the whole circuit at tt a run took 25.9, 29.4 and 35.0 CPU-seconds with
 chgtol at 1e-14, 3e-15 and 1e-15, and the frequency differed by less than 0.002 % between them
-(32.5918, 32.5913 and 32.5911 kHz, mismatch sample 1 on the extracted core).
+(32.5918, 32.5913 and 32.5911 kHz, mismatch sample 1 on the extracted core). The three samples
+were checked on the cells of revision e05190d. On revision 0835277, with the sinks' own diode,
+`make mismatch200` ran all 200 samples to the end (sigma/mean 0.75 %).
