@@ -289,6 +289,16 @@ module bedro_tb;
         measured = 1e9 * MEASURED / ($realtime - first);
     endtask
 
+    // the nominal clock after a disturbance, then a clean stop
+    task automatic clean_clock_then_stop(input string name);
+        real measured;
+        measure_frequency(measured);
+        check(close(measured, nominal_frequency), {name, ", clock"},
+              $sformatf("%.3f Hz", nominal_frequency), $sformatf("%.3f Hz", measured));
+        stop(name);
+        #(high + low);
+    endtask
+
     // en low for good, the oscillator stopped and the outputs low. With ready high the gate closes on
     // the second falling edge of q that samples en low, which may be the edge that en falls on.
     task automatic stop(input string name);
@@ -415,7 +425,6 @@ module bedro_tb;
         bit running, reset_seen;
         int q_rises, clk_rises;
         realtime en_return;
-        real measured;
 
         start(name, running);
         if (!running) begin
@@ -457,11 +466,7 @@ module bedro_tb;
                   $sformatf("%.4f us", (dut_watch.released - en_return) / 1e3));
         end
 
-        measure_frequency(measured);
-        check(close(measured, nominal_frequency), {name, ", clock"},
-              $sformatf("%.3f Hz", nominal_frequency), $sformatf("%.3f Hz", measured));
-        stop(name);
-        #(high + low);
+        clean_clock_then_stop(name);
     endtask
 
     // clk pulses that the gate held back since the counts were taken
@@ -475,7 +480,6 @@ module bedro_tb;
         bit running, was_ready, reset_expected, reset_seen;
         int covered, q_rises, clk_rises;
         realtime en_return;
-        real measured;
 
         approach(name, phase, fraction, running);
         if (!running) begin
@@ -519,11 +523,7 @@ module bedro_tb;
                       $sformatf("%.4f us", (dut_watch.released - en_return) / 1e3));
         end
 
-        measure_frequency(measured);
-        check(close(measured, nominal_frequency), {name, ", clock"},
-              $sformatf("%.3f Hz", nominal_frequency), $sformatf("%.3f Hz", measured));
-        stop(name);
-        #(high + low);
+        clean_clock_then_stop(name);
     endtask
 
     // trim sweep
