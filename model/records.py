@@ -211,6 +211,28 @@ Vos moves a half period by Vos divided by the ramp slope.
 {budget}"""
 
 
+COMPARED = re.compile(r"(?m)^code (\d+), ([\d.]+) V, ([\d.]+) C: model ([\d.]+) Hz, "
+                      r"transistors ([\d.]+) Hz, ([+-][\d.]+) %$")
+
+
+def compared(runs, out):
+    """The points at which each corner's model bench compared the model with the transistors."""
+    rows = []
+    for corner in CORNERS:
+        path = os.path.join(runs, "spec", "model", corner, "command.log")
+        try:
+            with open(path) as handle:
+                found = COMPARED.findall(handle.read())
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error.strerror}")
+        if len(found) != 5:
+            raise MeasurementError(f"{path} holds {len(found)} compared points, not 5")
+        rows += [(corner,) + point for point in found]
+    with open(os.path.join(out, "compared.csv"), "w") as handle:
+        handle.write("corner,code,vdd,temp,model_hz,transistors_hz,error_pct\n")
+        handle.writelines(",".join(row) + "\n" for row in rows)
+
+
 def main(runs, out):
     files = coefficient_files(runs)
     os.makedirs(out, exist_ok=True)
@@ -223,6 +245,7 @@ def main(runs, out):
         results = {corner: figures(*sweeps[corner].result(), points[corner]) for corner in order}
     with open(os.path.join(out, "summary.md"), "w") as handle:
         handle.write(summary(runs, results))
+    compared(runs, out)
 
 
 if __name__ == "__main__":
