@@ -663,7 +663,9 @@ Plots
 
 ``make plots`` writes the three plots below from the model records and the all-codes run
 (``model/plots.py``), and the pictures of the drawn cells from their GDS (``layout/picture.py``).
-They are generated files, and each plot names its source in a footnote.
+They are generated files, and each plot names its source in a footnote. The plots against
+temperature and supply also give the model's error against the transistors at code 13, 1.2 V, 0 C
+and 70 C, the points off each corner's calibration point that the model bench compares.
 
 .. image:: frequency_code.png
 .. image:: frequency_temperature.png
