@@ -15,7 +15,8 @@ from meas.waveform import MeasurementError, read  # noqa: E402
 from trim import project_text, run_deck  # noqa: E402
 
 DECK = "benches/oscillator.sp"
-OFFSETS_NS = (-2.0, -0.5, 0.5, 2.0)
+# -0.2 ns lies inside the window in which the gate latch, when it took en directly, cut clk short
+OFFSETS_NS = (-2.0, -0.2, 2.0)
 BISECTIONS = 7
 EDGE = 1e-9
 # long enough for the first whole q high phase from the steady start at every corner

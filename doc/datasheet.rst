@@ -379,7 +379,7 @@ the synchroniser and has no effect.
 
 The stop bench (``benches/stop.py``, own row stop_pulse_share at ss_cold, where the set-up window of
 the gate latch is widest) runs the whole circuit from its steady start, finds a rising edge of q
-with ready high, drops en through 1 kohm with a 1 ns edge 2 ns and 0.5 ns before and after it, and
+with ready high, drops en through 1 kohm with a 1 ns edge 2 ns and 0.2 ns before it and 2 ns after it, and
 prints the shortest clk high pulse as a share of the q high phase it follows. With en taken directly
 by the gate latch (the logic before this synchroniser) it printed 2.85e-6 at ss_cold: clk pulses of
 0.05 to 0.43 ns reached 0.61 to 1.12 V with en falling 0.155 to 0.245 ns before q

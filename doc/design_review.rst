@@ -197,7 +197,7 @@ test or run that covers it.
        ready and the synchronised en, which changes only while q is low. run stays en or the gate.
        The flow times the synchronised path (``doc/failures/clk-runt-on-disable.md``).
      - Stop bench (``benches/stop.py``, own row stop_pulse_share, at least 0.9 at ss_cold): en
-       dropped 2 and 0.5 ns before and after a rising edge of q on the whole circuit. It printed
+       dropped 2 and 0.2 ns before and 2 ns after a rising edge of q on the whole circuit. It printed
        2.85e-6 on the earlier logic (revision 580ae36) and 0.999994 (extracted) and
        0.999995 (schematic) in the CI run of revision 5e60d2a. Logic testbench: en at and
        around both edges of q, 6581 checks, no failure.

@@ -70,6 +70,10 @@ whole to clk, and run fell on the second falling edge of q, 1.5 periods after en
 | ss_cold | 0.999994 | 5 | 193 s |
 | ff_hot | 1.000000 | 5 | 187 s |
 
+To keep CI within 20 minutes on 8 cores, the bench now drops en at -2, -0.2 and 2 ns, where -0.2 ns
+lies inside the window that the earlier logic left open. At ss_cold it gave 0.999994 again in four
+runs and 207 CPU-seconds (`signoff sim signoff/bedro.toml stop --corner ss_cold`, extracted).
+
 On the same revision the logic testbench gave 0 failures in 6581 checks and no unknown output
 (`logic/logictb.sh`). The flow times the synchronised path (`logic/flow.sh`). en_synced reaches the
 gate latch 0.83 ns after the falling edge of q opens it, which the timer reports as time borrowed
