@@ -70,11 +70,15 @@ osc: netlists layout
 unit:
 	python3 -m pytest -q tests
 
-# drawn blocks, then the whole oscillator on their extracted netlists and on the schematics side by
-# side on half of the cores each, so that no more ngspice runs than cores go at once
+# drawn blocks side by side, then the whole oscillator on their extracted netlists and on the
+# schematics side by side, each run on half of the cores, so that no more ngspice runs than cores
+# go at once
 test: netlists layout gmid rules unit
-	signoff run signoff/bedro_comparator.toml -j $(JOBS)
-	signoff run signoff/bedro_mirror.toml -j $(JOBS)
+	signoff run signoff/bedro_comparator.toml -j $(VIEW_JOBS) > build/signoff_comparator.log 2>&1 & comparator=$$!; \
+	signoff run signoff/bedro_mirror.toml -j $(VIEW_JOBS) > build/signoff_mirror.log 2>&1; mirror=$$?; \
+	wait $$comparator; comparator=$$?; \
+	cat build/signoff_comparator.log build/signoff_mirror.log; \
+	test $$comparator -eq 0 && test $$mirror -eq 0
 	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
 	signoff run signoff/bedro.toml -D drawn= -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
 		> build/signoff_schematic.log 2>&1; schematic=$$?; \

@@ -248,13 +248,24 @@ class BiasTest(Folder):
 
 
 class CurrentTest(Folder):
-    def run_case(self, amps, stop=100e-6):
+    def run_case(self, amps, stop=100e-6, periods=2):
         path = self.path("current.dat")
         period = 30.5e-6
         signals = {"clk": lambda time: synthetic.square(time, period, 0.5, VDD, 1e-6),
                    "idd": lambda time: amps * (2.0 if (time - 1e-6) % period < 1e-6 else 1.0)}
         synthetic.write(path, ["clk", "idd"], stop, 10e-9, signals)
-        return current.measure(Options(path, stop))
+        options = Options(path, stop)
+        options.periods = periods
+        return current.measure(options)
+
+    def test_known_average_over_one_period(self):
+        # falling edges at 16.25 and 46.75 us, each period doubled for 1 us after its rising edge
+        figures = dict(self.run_case(0.8e-6, stop=50e-6, periods=1))
+        self.assertAlmostEqual(figures["idd_ua"], 0.8 * (1 + 1 / 30.5), delta=0.002)
+
+    def test_one_period_needs_two_falling_edges(self):
+        with self.assertRaises(MeasurementError):
+            self.run_case(0.8e-6, stop=40e-6, periods=1)
 
     def test_known_average(self):
         figures = dict(self.run_case(0.8e-6))
