@@ -15,8 +15,9 @@ capacitors. The start-up logic bedro_ready counts the first edges after reset, r
 gates the clock so that clk shows only whole periods.
 
 Every figure below is tagged with its view and its run. Most come from the CI run of revision
-5e60d2a and from records of revision 0835277, which simulate the same decks and circuits as the
-final revision. Figures of earlier revisions say so where they stand. "Extracted" means bedro_comparator and
+5e60d2a and from records of revision 0835277, which simulate the same circuits as the final
+revision. The CI run of the final revision, 6bb5771, gave the same figures, except a supply current
+averaged over one period instead of two (0.6883 against 0.6885 uA). Figures of earlier revisions say so where they stand. "Extracted" means bedro_comparator and
 bedro_mirror as extracted from their drawn layouts, with the other leaves as schematics, which is
 the default view of ``signoff/bedro.toml``. "Schematic" means every leaf as its schematic. "Model"
 means the real-number model ``model/bedro.sv`` with coefficients from block simulations at the named
@@ -398,8 +399,9 @@ run rises with en on every start. It found no clk pulse shorter than the q phase
 Supply current
 --------------
 
-The supply current is averaged over two whole periods at code 13, with the load flip-flop on a
-supply of its own. The disabled current is reached from a running oscillator: en falls 2 us into a
+The supply current is averaged over two whole periods at code 13 in these records, and over one
+period between falling clk edges by the current bench of CI, with the load flip-flop on a supply of
+its own. The disabled current is reached from a running oscillator: en falls 2 us into a
 run from the steady start, the oscillator stops within two periods, and the current is averaged
 from 180 to 200 us once it has settled within 5 % or 0.1 nA of the 20 us before. All figures come
 from ``signoff sim benches/records.toml current disabled leakage --corner tt,ss_cold,ff_hot`` on

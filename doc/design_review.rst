@@ -186,7 +186,7 @@ test or run that covers it.
        compares code 13 at 0 C and 70 C (1.2 V), and model_agreement is the worst of its five
        points (``doc/failures/model-calibration-point.md``).
      - Row model_agreement: -0.04, +0.01 and -0.17 % (extracted) and -0.05, -0.01 and -0.19 % (schematic) at tt, ss_cold
-       and ff_hot in the CI run of revision 5e60d2a. For the case itself the model now gives
+       and ff_hot in the CI runs of revisions 5e60d2a and 6bb5771. For the case itself the model now gives
        -1.00 % against -1.04 % on the transistors (revision ea433f1, before the mirror change).
    * - D2
      - ss_cold, extracted core, ready high, en falling through 1 kohm with a 1 ns edge about 0.1 ns
@@ -199,7 +199,7 @@ test or run that covers it.
      - Stop bench (``benches/stop.py``, own row stop_pulse_share, at least 0.9 at ss_cold): en
        dropped 2 and 0.2 ns before and 2 ns after a rising edge of q on the whole circuit. It printed
        2.85e-6 on the earlier logic (revision 580ae36) and 0.999994 (extracted) and
-       0.999995 (schematic) in the CI run of revision 5e60d2a. Logic testbench: en at and
+       0.999995 (schematic) in the CI runs of revisions 5e60d2a and 6bb5771. Logic testbench: en at and
        around both edges of q, 6581 checks, no failure.
    * - D3
      - The disabled bench at ss_cold: the operating point with everything off did not converge,
@@ -209,7 +209,7 @@ test or run that covers it.
        steady start, and the current is taken 160 to 200 us later, once it has settled within 5 %
        or 0.1 nA. No operating point with everything off is needed.
      - Row disabled_current at tt and the printed stretch row disabled_current_corners at every
-       corner: 6.68, 0.94 and 162.4 nA (extracted, tt, ss_cold and ff_hot, CI run of revision 5e60d2a).
+       corner: 6.68, 0.94 and 162.4 nA (extracted, tt, ss_cold and ff_hot, CI runs of revisions 5e60d2a and 6bb5771).
        The leakage of each leaf at ff_hot is in the datasheet (``benches/leakage.sp``).
    * - D4
      - The planted slip latch_pulldown_polarity holds r and s low with en high and stalls the
@@ -221,7 +221,7 @@ test or run that covers it.
        own row clock_running holds it at 3 or more. The whole-circuit decks stop on clk edges and
        run a stalled circuit to their cap once.
      - Row clock_running at every corner. The fault latch_pulldown_polarity now names that row
-       and is caught: clock_running fell from 3 to 0 rising edges at every corner in both views in the CI run of revision 5e60d2a.
+       and is caught: clock_running fell from 3 to 0 rising edges at every corner in both views in the CI runs of revisions 5e60d2a and 6bb5771.
    * - D5
      - 200 samples of the mismatch bench at tt on revision e05190d lost samples 47, 154 and 181 to
        'timestep too small' at edges of the clock, while the 30 of CI passed.
@@ -240,7 +240,9 @@ test or run that covers it.
        edge), a trim search predicted from codes 0, 13 and 31, the model's five transistor runs of
        one period, and one ngspice run a bench at a time with each view on half of the cores.
        No row, corner, sample or view is dropped.
-     - FINAL_CPU_TEXT. The README gives the CPU time of each bench.
+     - Partly met. The CI run of revision 6bb5771 took 149.8 CPU-minutes and 20 min 26 s on 8
+       cores; runs of 7cf567d and f5829b5 took 20 min 2 s and 20 min 9 s. The CPU budget is met,
+       and the 20 minutes are missed by up to 26 s. The README gives the CPU time of each bench.
 
 Crossings
 ---------
