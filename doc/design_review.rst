@@ -240,9 +240,10 @@ test or run that covers it.
        edge), a trim search predicted from codes 0, 13 and 31, the model's five transistor runs of
        one period, and one ngspice run a bench at a time with each view on half of the cores.
        No row, corner, sample or view is dropped.
-     - Partly met. The CI run of revision 6bb5771 took 149.8 CPU-minutes and 20 min 26 s on 8
-       cores; runs of 7cf567d and f5829b5 took 20 min 2 s and 20 min 9 s. The CPU budget is met,
-       and the 20 minutes are missed by up to 26 s. The README gives the CPU time of each bench.
+     - The CI run of revision 1da95ce took 138.5 CPU-minutes and 19 min 7 s on 8 cores. The wall
+       time is met only narrowly: runs of 7cf567d, f5829b5 and 6bb5771, with the same figures, took
+       20 min 2 s, 20 min 9 s and 20 min 26 s and up to 150 CPU-minutes. The README gives the CPU
+       time of each bench.
 
 Crossings
 ---------
