@@ -5,7 +5,7 @@
 The oscillator deck ends its run on its own clk edges, with `stop when` conditions and `resume` in
 its control section. With the planted slip latch_pulldown_polarity the clock stalls, and the fault
 run of clock_running took about six times as long as a running circuit and then failed with
-"indexing a scalar (time)", so signoff counted a crash and not a catch (CI run of revision 5e60d2a).
+"indexing a scalar (time)", so signoff counted a crash and not a catch (CI run of revision ece43dc).
 A first form of the control section, with `resume` inside `if` inside `repeat`, hung ngspice, and a
 `$&` substitution inside an `if` block was read before the vector it names was set.
 
