@@ -2,8 +2,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 CELLS := bedro_bias bedro_mirror bedro_comparator bedro_timing bedro_latch
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/lvs/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 
 .PHONY: all netlists layout rules pictures test clean
 
@@ -14,8 +15,14 @@ netlists: $(NETLISTS) build/logic/bedro_ready.spice build/logic/steady.ic
 # xschem exits 1 with no netlist when HOME lacks .xschem
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# the same schematic for lvs, without the wire estimates, which carry lvs_ignore
+build/xschem/lvs/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "lvs netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # start-up logic as kit cells for the transistor-level top
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -56,6 +63,8 @@ clean:
 	rm -rf build
 
 JOBS ?= $(shell nproc)
+# the schematic view: every leaf as its schematic with its wire estimates
+SCHEMATIC_VIEW := -D drawn= -D 'netlist=build/xschem/{cell}.spice'
 # each of the two views of bedro.toml, run side by side, takes half of the cores
 VIEW_JOBS := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
@@ -80,7 +89,7 @@ test: netlists layout gmid rules unit
 	cat build/signoff_comparator.log build/signoff_mirror.log; \
 	test $$comparator -eq 0 && test $$mirror -eq 0
 	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
-	signoff run signoff/bedro.toml -D drawn= -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
+	signoff run signoff/bedro.toml $(SCHEMATIC_VIEW) -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
 		> build/signoff_schematic.log 2>&1; schematic=$$?; \
 	wait $$extracted; extracted=$$?; \
 	cat build/signoff_extracted.log build/signoff_schematic.log; \

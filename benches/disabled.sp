@@ -2,6 +2,7 @@ bedro disabled: supply current once en has stopped the running oscillator, taken
 .param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u enedge=10n
 .include $ROOT/benches/stopped.sp
 .include $ROOT/spice/bedro.spice
+.include $ROOT/spice/bedro_wires.spice
 .save i(vsupply) v(clk)
 
 .control

@@ -2,6 +2,7 @@ bedro leakage: supply current of each leaf once en has stopped the running oscil
 .param code=13 enabled=1 locked=0 vstart={vdd} tramp=1n endrop=2u enedge=10n
 .include $ROOT/benches/stopped.sp
 .include $ROOT/build/records/bedro_leaves.spice
+.include $ROOT/spice/bedro_wires.spice
 .save i(vsupply) v(clk) i(v.xdut.vleaf_bias) i(v.xdut.vleaf_mirror) i(v.xdut.vleaf_timing)
 .save i(v.xdut.vleaf_cmpa) i(v.xdut.vleaf_cmpb) i(v.xdut.vleaf_latch) i(v.xdut.vleaf_ready)
 

@@ -4,6 +4,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/steady.ic
 .include $ROOT/spice/bedro.spice
+.include $ROOT/spice/bedro_wires.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * tolerances scaled to the nanoampere branches and femtofarad nodes, because with the default
 * tolerances (1 pA, 1 uV, 10 fC) mismatch samples stopped with 'timestep too small' at a latch flip

@@ -2,6 +2,7 @@ bedro slow ramp: 1 ms supply ramp from zero with en tied to the supply, supply a
 .param code=13 enabled=1 vstart=0 endrop=1 enedge=10n tramp=1m
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
+.include $ROOT/spice/bedro_wires.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(vdd) v(xdut.bias_ok) v(xdut.q) v(ready) v(clk)

@@ -2,6 +2,7 @@ bedro startup: 100 us supply ramp from zero with en tied to the supply, first va
 .param code=13 enabled=1 vstart=0 endrop=1 enedge=10n tramp=100u
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/bedro.spice
+.include $ROOT/spice/bedro_wires.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * tolerances scaled to the nanoampere branches and femtofarad nodes, because with the default
 * tolerances (1 pA, 1 uV, 10 fC) mismatch samples stopped with 'timestep too small' at a latch flip

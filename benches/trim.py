@@ -53,24 +53,26 @@ def bench_body(code):
     return body
 
 
-def run_deck(name, title, temp, vdd, body):
+def run_deck(name, title, temp, vdd, body, cells=None):
     """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
-    it; returns the folder and the exit status of ngspice."""
+    it; returns the folder and the exit status of ngspice. cells replaces signoff's netlist of the
+    cells."""
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"{title}\n")
         handle.write(corner_header(temp, vdd))
-        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        handle.write(f".include {cells or os.environ['SIGNOFF_NETLIST']}\n")
         handle.write(body + "\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return folder, status.returncode
 
 
-def frequency(name, code, temp, vdd):
+def frequency(name, code, temp, vdd, cells=None):
     body = bench_body(code)
-    folder, status = run_deck(name, f"bedro trim point {name}: code {code}, {temp} C, {vdd} V", temp, vdd, body)
+    title = f"bedro trim point {name}: code {code}, {temp} C, {vdd} V"
+    folder, status = run_deck(name, title, temp, vdd, body, cells)
     if status:
         raise MeasurementError(f"ngspice failed at {name}, see {folder}/run.log")
     figures = dict(osc.measure(Options(os.path.join(folder, "osc.dat"), EARLIEST_END, vdd)))

@@ -49,8 +49,7 @@ vthreshold copy vth 0
 vcharge charge ichg 0
 """
 
-WIRES = ("vbp", "bias_ok", "vth", "ichg", "ibias1", "ibias2", "vc1", "vc2", "r", "s", "q", "qn",
-         "rstb", "qclk", "rst_n", "run")
+WIRE_FILE = "spice/bedro_wires.spice"
 
 RAMP_FIGURES = ("ithr", "vth_static", "ichg_mean", "duration", "delay_set", "delay_reset")
 
@@ -62,7 +61,15 @@ def supply():
 
 
 def wires():
-    return [f"cw{net} {net} 0 10f" for net in WIRES]
+    """The top level's wire estimates on the nets that the core decks have; clk and ready are not
+    among them, since these decks leave out the start-up logic."""
+    with open(WIRE_FILE) as handle:
+        lines = [line.split() for line in handle if re.match(r"c\w+ \w+ vss ", line)]
+    nets = set(" ".join(LEAVES.split()).split())
+    estimates = [f"{name} {net} 0 {value}" for name, net, _, value in lines if net in nets]
+    if len(estimates) < 10:
+        raise MeasurementError(f"{WIRE_FILE} gives too few wire estimates")
+    return estimates
 
 
 def trim(code):

@@ -19,23 +19,6 @@ xlatch vdd vss r s run bias_ok q qn rstb qclk rst_n bedro_latch
 * run keeps the reference and the latch on until a clk high phase that en falls in has ended
 xready clk en qclk rst_n ready run vdd vss bedro_ready
 
-* estimated wire loads, 10 fF on every net between leaves
-cwvbp vbp vss 10f
-cwbiasok bias_ok vss 10f
-cwvth vth vss 10f
-cwichg ichg vss 10f
-cwibias1 ibias1 vss 10f
-cwibias2 ibias2 vss 10f
-cwvc1 vc1 vss 10f
-cwvc2 vc2 vss 10f
-cwr r vss 10f
-cws s vss 10f
-cwq q vss 10f
-cwqn qn vss 10f
-cwrstb rstb vss 10f
-cwclk clk vss 10f
-cwready ready vss 10f
-cwqclk qclk vss 10f
-cwrstn rst_n vss 10f
-cwrun run vss 10f
+* estimated wire loads, 10 fF on every net between leaves, in spice/bedro_wires.spice
+xwires vss vbp bias_ok vth ichg ibias1 ibias2 vc1 vc2 r s q qn rstb clk ready qclk rst_n run bedro_wires
 .ends bedro

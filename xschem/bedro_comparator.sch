@@ -160,3 +160,28 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1180 -200 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 -200 0 1 {name=l128 lab=vss}
 T {nmos row dummies at both ends, one 10 um half of m3 to m6 each, all on vss} 1080 -280 0 0 0.2 0.2 {}
+T {estimated wire of 2 fF on every internal net, left out of the lvs netlist and replaced by extraction in the drawn view} 0 20 0 0 0.2 0.2 {}
+C {capa.sym} 0 100 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 70 0 1 {name=lw1a lab=tail}
+C {lab_pin.sym} 0 130 0 1 {name=lw1b lab=vss}
+C {capa.sym} 100 100 0 0 {name=Cw2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 70 0 1 {name=lw2a lab=n1}
+C {lab_pin.sym} 100 130 0 1 {name=lw2b lab=vss}
+C {capa.sym} 200 100 0 0 {name=Cw3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 70 0 1 {name=lw3a lab=n2}
+C {lab_pin.sym} 200 130 0 1 {name=lw3b lab=vss}
+C {capa.sym} 300 100 0 0 {name=Cw4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 70 0 1 {name=lw4a lab=s3}
+C {lab_pin.sym} 300 130 0 1 {name=lw4b lab=vss}
+C {capa.sym} 400 100 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 400 70 0 1 {name=lw5a lab=s4}
+C {lab_pin.sym} 400 130 0 1 {name=lw5b lab=vss}
+C {capa.sym} 500 100 0 0 {name=Cw6 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 70 0 1 {name=lw6a lab=s5}
+C {lab_pin.sym} 500 130 0 1 {name=lw6b lab=vss}
+C {capa.sym} 600 100 0 0 {name=Cw7 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 70 0 1 {name=lw7a lab=s6}
+C {lab_pin.sym} 600 130 0 1 {name=lw7b lab=vss}
+C {capa.sym} 700 100 0 0 {name=Cw8 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 700 70 0 1 {name=lw8a lab=n5}
+C {lab_pin.sym} 700 130 0 1 {name=lw8b lab=vss}

@@ -170,30 +170,30 @@ C {lab_pin.sym} 1000 870 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1000 930 0 1 {name=l110 lab=clk}
 C {lab_pin.sym} 960 900 0 1 {name=l111 lab=buffer_n}
 C {lab_pin.sym} 1000 900 0 1 {name=l112 lab=vdd}
-C {capa.sym} 200 1300 0 0 {name=Cw1 m=1 value=2f}
+C {capa.sym} 200 1300 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 200 1270 0 1 {name=l113 lab=reset}
 C {lab_pin.sym} 200 1330 0 1 {name=l114 lab=vss}
-C {capa.sym} 320 1300 0 0 {name=Cw2 m=1 value=2f}
+C {capa.sym} 320 1300 0 0 {name=Cw2 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 320 1270 0 1 {name=l115 lab=nand_mid}
 C {lab_pin.sym} 320 1330 0 1 {name=l116 lab=vss}
-C {capa.sym} 440 1300 0 0 {name=Cw3 m=1 value=2f}
+C {capa.sym} 440 1300 0 0 {name=Cw3 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 440 1270 0 1 {name=l117 lab=rst_n}
 C {lab_pin.sym} 440 1330 0 1 {name=l118 lab=vss}
-C {capa.sym} 560 1300 0 0 {name=Cw4 m=1 value=2f}
+C {capa.sym} 560 1300 0 0 {name=Cw4 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 560 1270 0 1 {name=l119 lab=stack_a1}
 C {lab_pin.sym} 560 1330 0 1 {name=l120 lab=vss}
-C {capa.sym} 680 1300 0 0 {name=Cw5 m=1 value=2f}
+C {capa.sym} 680 1300 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 680 1270 0 1 {name=l121 lab=stack_a2}
 C {lab_pin.sym} 680 1330 0 1 {name=l122 lab=vss}
-C {capa.sym} 800 1300 0 0 {name=Cw6 m=1 value=2f}
+C {capa.sym} 800 1300 0 0 {name=Cw6 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 800 1270 0 1 {name=l123 lab=stack_b}
 C {lab_pin.sym} 800 1330 0 1 {name=l124 lab=vss}
-C {capa.sym} 920 1300 0 0 {name=Cw7 m=1 value=2f}
+C {capa.sym} 920 1300 0 0 {name=Cw7 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 920 1270 0 1 {name=l125 lab=latch_q}
 C {lab_pin.sym} 920 1330 0 1 {name=l126 lab=vss}
-C {capa.sym} 1040 1300 0 0 {name=Cw8 m=1 value=2f}
+C {capa.sym} 1040 1300 0 0 {name=Cw8 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1040 1270 0 1 {name=l127 lab=latch_qb}
 C {lab_pin.sym} 1040 1330 0 1 {name=l128 lab=vss}
-C {capa.sym} 1160 1300 0 0 {name=Cw9 m=1 value=2f}
+C {capa.sym} 1160 1300 0 0 {name=Cw9 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1160 1270 0 1 {name=l129 lab=buffer_n}
 C {lab_pin.sym} 1160 1330 0 1 {name=l130 lab=vss}

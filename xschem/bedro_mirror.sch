@@ -331,3 +331,127 @@ C {lab_pin.sym} -280 -50 0 1 {name=l361 lab=vss}
 C {lab_pin.sym} -280 10 0 1 {name=l362 lab=vss}
 C {lab_pin.sym} -320 -20 0 1 {name=l363 lab=vss}
 C {lab_pin.sym} -280 -20 0 1 {name=l364 lab=vss}
+T {estimated wire of 2 fF on every internal net, left out of the lvs netlist and replaced by extraction in the drawn view} 0 520 0 0 0.2 0.2 {}
+C {capa.sym} 0 600 0 0 {name=Cw1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 570 0 1 {name=lw1a lab=mpa1_1}
+C {lab_pin.sym} 0 630 0 1 {name=lw1b lab=vss}
+C {capa.sym} 100 600 0 0 {name=Cw2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 570 0 1 {name=lw2a lab=mpa1_2}
+C {lab_pin.sym} 100 630 0 1 {name=lw2b lab=vss}
+C {capa.sym} 200 600 0 0 {name=Cw3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 570 0 1 {name=lw3a lab=mpb1_1}
+C {lab_pin.sym} 200 630 0 1 {name=lw3b lab=vss}
+C {capa.sym} 300 600 0 0 {name=Cw4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 570 0 1 {name=lw4a lab=mpb1_2}
+C {lab_pin.sym} 300 630 0 1 {name=lw4b lab=vss}
+C {capa.sym} 400 600 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 400 570 0 1 {name=lw5a lab=mpb2_1}
+C {lab_pin.sym} 400 630 0 1 {name=lw5b lab=vss}
+C {capa.sym} 500 600 0 0 {name=Cw6 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 570 0 1 {name=lw6a lab=mpb2_2}
+C {lab_pin.sym} 500 630 0 1 {name=lw6b lab=vss}
+C {capa.sym} 600 600 0 0 {name=Cw7 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 570 0 1 {name=lw7a lab=mpa2_1}
+C {lab_pin.sym} 600 630 0 1 {name=lw7b lab=vss}
+C {capa.sym} 700 600 0 0 {name=Cw8 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 700 570 0 1 {name=lw8a lab=mpa2_2}
+C {lab_pin.sym} 700 630 0 1 {name=lw8b lab=vss}
+C {capa.sym} 800 600 0 0 {name=Cw9 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 570 0 1 {name=lw9a lab=mpc_1}
+C {lab_pin.sym} 800 630 0 1 {name=lw9b lab=vss}
+C {capa.sym} 900 600 0 0 {name=Cw10 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 570 0 1 {name=lw10a lab=mpc_2}
+C {lab_pin.sym} 900 630 0 1 {name=lw10b lab=vss}
+C {capa.sym} 1000 600 0 0 {name=Cw11 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 570 0 1 {name=lw11a lab=vsink}
+C {lab_pin.sym} 1000 630 0 1 {name=lw11b lab=vss}
+C {capa.sym} 1100 600 0 0 {name=Cw12 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1100 570 0 1 {name=lw12a lab=mnra_1}
+C {lab_pin.sym} 1100 630 0 1 {name=lw12b lab=vss}
+C {capa.sym} 0 740 0 0 {name=Cw13 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 710 0 1 {name=lw13a lab=mnra_2}
+C {lab_pin.sym} 0 770 0 1 {name=lw13b lab=vss}
+C {capa.sym} 100 740 0 0 {name=Cw14 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 710 0 1 {name=lw14a lab=mnra_3}
+C {lab_pin.sym} 100 770 0 1 {name=lw14b lab=vss}
+C {capa.sym} 200 740 0 0 {name=Cw15 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 710 0 1 {name=lw15a lab=mnra_4}
+C {lab_pin.sym} 200 770 0 1 {name=lw15b lab=vss}
+C {capa.sym} 300 740 0 0 {name=Cw16 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 710 0 1 {name=lw16a lab=mnra_5}
+C {lab_pin.sym} 300 770 0 1 {name=lw16b lab=vss}
+C {capa.sym} 400 740 0 0 {name=Cw17 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 400 710 0 1 {name=lw17a lab=mnrb_1}
+C {lab_pin.sym} 400 770 0 1 {name=lw17b lab=vss}
+C {capa.sym} 500 740 0 0 {name=Cw18 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 710 0 1 {name=lw18a lab=mnrb_2}
+C {lab_pin.sym} 500 770 0 1 {name=lw18b lab=vss}
+C {capa.sym} 600 740 0 0 {name=Cw19 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 710 0 1 {name=lw19a lab=mnrb_3}
+C {lab_pin.sym} 600 770 0 1 {name=lw19b lab=vss}
+C {capa.sym} 700 740 0 0 {name=Cw20 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 700 710 0 1 {name=lw20a lab=mnrb_4}
+C {lab_pin.sym} 700 770 0 1 {name=lw20b lab=vss}
+C {capa.sym} 800 740 0 0 {name=Cw21 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 710 0 1 {name=lw21a lab=mnrb_5}
+C {lab_pin.sym} 800 770 0 1 {name=lw21b lab=vss}
+C {capa.sym} 900 740 0 0 {name=Cw22 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 710 0 1 {name=lw22a lab=mn1a_1}
+C {lab_pin.sym} 900 770 0 1 {name=lw22b lab=vss}
+C {capa.sym} 1000 740 0 0 {name=Cw23 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 710 0 1 {name=lw23a lab=mn1a_2}
+C {lab_pin.sym} 1000 770 0 1 {name=lw23b lab=vss}
+C {capa.sym} 1100 740 0 0 {name=Cw24 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1100 710 0 1 {name=lw24a lab=mn1a_3}
+C {lab_pin.sym} 1100 770 0 1 {name=lw24b lab=vss}
+C {capa.sym} 0 880 0 0 {name=Cw25 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 850 0 1 {name=lw25a lab=mn1a_4}
+C {lab_pin.sym} 0 910 0 1 {name=lw25b lab=vss}
+C {capa.sym} 100 880 0 0 {name=Cw26 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 850 0 1 {name=lw26a lab=mn1a_5}
+C {lab_pin.sym} 100 910 0 1 {name=lw26b lab=vss}
+C {capa.sym} 200 880 0 0 {name=Cw27 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 850 0 1 {name=lw27a lab=mn1b_1}
+C {lab_pin.sym} 200 910 0 1 {name=lw27b lab=vss}
+C {capa.sym} 300 880 0 0 {name=Cw28 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 850 0 1 {name=lw28a lab=mn1b_2}
+C {lab_pin.sym} 300 910 0 1 {name=lw28b lab=vss}
+C {capa.sym} 400 880 0 0 {name=Cw29 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 400 850 0 1 {name=lw29a lab=mn1b_3}
+C {lab_pin.sym} 400 910 0 1 {name=lw29b lab=vss}
+C {capa.sym} 500 880 0 0 {name=Cw30 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 850 0 1 {name=lw30a lab=mn1b_4}
+C {lab_pin.sym} 500 910 0 1 {name=lw30b lab=vss}
+C {capa.sym} 600 880 0 0 {name=Cw31 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 850 0 1 {name=lw31a lab=mn1b_5}
+C {lab_pin.sym} 600 910 0 1 {name=lw31b lab=vss}
+C {capa.sym} 700 880 0 0 {name=Cw32 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 700 850 0 1 {name=lw32a lab=mn2a_1}
+C {lab_pin.sym} 700 910 0 1 {name=lw32b lab=vss}
+C {capa.sym} 800 880 0 0 {name=Cw33 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 850 0 1 {name=lw33a lab=mn2a_2}
+C {lab_pin.sym} 800 910 0 1 {name=lw33b lab=vss}
+C {capa.sym} 900 880 0 0 {name=Cw34 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 850 0 1 {name=lw34a lab=mn2a_3}
+C {lab_pin.sym} 900 910 0 1 {name=lw34b lab=vss}
+C {capa.sym} 1000 880 0 0 {name=Cw35 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 850 0 1 {name=lw35a lab=mn2a_4}
+C {lab_pin.sym} 1000 910 0 1 {name=lw35b lab=vss}
+C {capa.sym} 1100 880 0 0 {name=Cw36 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1100 850 0 1 {name=lw36a lab=mn2a_5}
+C {lab_pin.sym} 1100 910 0 1 {name=lw36b lab=vss}
+C {capa.sym} 0 1020 0 0 {name=Cw37 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 990 0 1 {name=lw37a lab=mn2b_1}
+C {lab_pin.sym} 0 1050 0 1 {name=lw37b lab=vss}
+C {capa.sym} 100 1020 0 0 {name=Cw38 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 990 0 1 {name=lw38a lab=mn2b_2}
+C {lab_pin.sym} 100 1050 0 1 {name=lw38b lab=vss}
+C {capa.sym} 200 1020 0 0 {name=Cw39 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 990 0 1 {name=lw39a lab=mn2b_3}
+C {lab_pin.sym} 200 1050 0 1 {name=lw39b lab=vss}
+C {capa.sym} 300 1020 0 0 {name=Cw40 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 990 0 1 {name=lw40a lab=mn2b_4}
+C {lab_pin.sym} 300 1050 0 1 {name=lw40b lab=vss}
+C {capa.sym} 400 1020 0 0 {name=Cw41 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 400 990 0 1 {name=lw41a lab=mn2b_5}
+C {lab_pin.sym} 400 1050 0 1 {name=lw41b lab=vss}
