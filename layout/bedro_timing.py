@@ -1,0 +1,354 @@
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("bedro_timing")
+
+
+def layer(number, datatype=0):
+    return layout.layer(number, datatype)
+
+
+GATPOLY = layer(5)
+CONT = layer(6)
+NWELL = layer(31)
+METALS = {1: layer(8), 2: layer(10), 3: layer(30), 4: layer(50), 5: layer(67), 6: layer(126), 7: layer(134)}
+VIAS = {1: layer(19), 2: layer(29), 3: layer(49), 4: layer(66), 5: layer(125), 6: layer(133)}
+PINS = {1: (layer(8, 2), layer(8, 25)), 2: (layer(10, 2), layer(10, 25))}
+TM1, TM2 = 6, 7
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(target, x1, y1, x2, y2):
+    top.shapes(target).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def metal(level, x1, y1, x2, y2):
+    box(METALS[level], x1, y1, x2, y2)
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+# via from level to level + 1 with its landing pads; the top vias need larger pads
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
+PAD = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 0.62, 6: 2.0, 7: 2.0}
+
+
+def pad_for(level, upper):
+    if level == TM1:
+        return 2.0 if upper else 1.7
+    return PAD[level]
+
+
+def via(x, y, level):
+    half = VIA_SIZE[level] / 2
+    box(VIAS[level], x - half, y - half, x + half, y + half)
+    for metal_level, upper in ((level, True), (level + 1, False)):
+        size = pad_for(metal_level, upper) / 2
+        metal(metal_level, x - size, y - size, x + size, y + size)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(x, y, level)
+
+
+# text on the pin layer for Magic and on the text layer for the kit's KLayout LVS
+def port(name, level, x1, y1, x2, y2):
+    pin, text = PINS[level]
+    box(pin, x1, y1, x2, y2)
+    centre = pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)
+    top.shapes(text).insert(pya.DText(name, centre))
+    top.shapes(pin).insert(pya.DText(name, centre))
+
+
+# capacitor array: 10 columns by 16 rows of 7u x 7u plates in a ring of dummies. each row is one side, vc1 on
+# rows 0-2, 9-11, 13 and 14 and vc2 on the rest: both sides have the same centroid, one edge row each and only
+# five boundaries between them, and each bit's C1 and C2 plates share their columns
+PITCH = 8.5
+COLUMNS = 10
+ROWS = 16
+UNIT = {"w": "7u", "l": "7u"}
+VC1_ROWS = (0, 1, 2, 9, 10, 11, 13, 14)
+# bits 2, 1 and 0 and one fixed plate of each side in the fourth column, rows paired by centroid
+FOURTH_COLUMN = {0: 2, 1: 2, 10: 2, 11: 2, 2: 1, 13: 1, 9: 0, 4: 2, 5: 2, 6: 2, 7: 2, 3: 1, 12: 1, 8: 0}
+
+
+def side(row):
+    return "vc1" if row in VC1_ROWS else "vc2"
+
+
+# bottom plate of every plate in the array: vss (fixed part and dummies) or the net of a trim bit
+def bottom(column, row):
+    if column < 0 or column >= COLUMNS or row < 0 or row >= ROWS:
+        return "vss"
+    prefix = "t1b" if side(row) == "vc1" else "t2b"
+    if column <= 1:
+        return prefix + "4"
+    if column == 2:
+        return prefix + "3"
+    if column == 3 and row in FOURTH_COLUMN:
+        return prefix + str(FOURTH_COLUMN[row])
+    return "vss"
+
+
+def centre(column, row):
+    return column * PITCH + 3.5, row * PITCH + 3.5
+
+
+PLATES = [(column, row) for column in range(-1, COLUMNS + 1) for row in range(-1, ROWS + 1)]
+for column, row in PLATES:
+    place("cmim", UNIT, column * PITCH, row * PITCH)
+
+# vss bottom plates bridged on metal5, narrow enough to stay below the wide-metal width
+for column, row in PLATES:
+    if bottom(column, row) != "vss":
+        continue
+    x, y = centre(column, row)
+    if (column + 1, row) in PLATES and bottom(column + 1, row) == "vss":
+        metal(5, x + 3.6, y - 1.0, x + PITCH - 3.6, y + 1.0)
+    if (column, row + 1) in PLATES and bottom(column, row + 1) == "vss":
+        metal(5, x - 1.0, y + 3.6, x + 1.0, y + PITCH - 3.6)
+
+# top plates: topmetal1 can't leave a plate (MIM.e), so every top plate goes up to topmetal2, to its row's
+# strap above the centre or, for a dummy, to a vss link below it. the top row of dummies is tied above its
+# centre so that the last vc2 row sees as much vss as the first vc1 row
+STRAP = 2.125
+LEFT_EDGE = -PITCH
+RIGHT_EDGE = COLUMNS * PITCH + 7.0
+MIDDLE = (LEFT_EDGE + RIGHT_EDGE) / 2
+BUS = {"vc1": -11.1, "vc2": 2 * MIDDLE + 11.1}
+VSS_LINE = {"vc1": -15.3, "vc2": 2 * MIDDLE + 15.3}
+BOTTOM_STRAP_Y = centre(0, -1)[1] - STRAP
+TOP_STRAP_Y = centre(0, ROWS)[1] + STRAP
+BUS_TOP = centre(0, ROWS - 1)[1] + STRAP + 0.95
+RUN_Y = -11.2
+
+
+def tv2(x, y):
+    box(VIAS[6], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+for row in range(ROWS):
+    net = side(row)
+    y = centre(0, row)[1] + STRAP
+    for column in range(COLUMNS):
+        tv2(centre(column, row)[0], y)
+    tv2(BUS[net], y)
+    if net == "vc1":
+        metal(TM2, BUS[net] - 0.95, y - 1.0, centre(COLUMNS - 1, row)[0] + 0.95, y + 1.0)
+    else:
+        metal(TM2, centre(0, row)[0] - 0.95, y - 1.0, BUS[net] + 0.95, y + 1.0)
+
+    # the side dummies, each by a link of its own to the vss line beside it
+    y = centre(0, row)[1] - STRAP
+    left, right = centre(-1, row)[0], centre(COLUMNS, row)[0]
+    tv2(left, y)
+    tv2(right, y)
+    metal(TM2, VSS_LINE["vc1"] - 1.2, y - 1.0, left + 0.95, y + 1.0)
+    metal(TM2, right - 0.95, y - 1.0, VSS_LINE["vc2"] + 1.2, y + 1.0)
+
+for y in (BOTTOM_STRAP_Y, TOP_STRAP_Y):
+    for column in range(-1, COLUMNS + 1):
+        tv2(centre(column, 0)[0], y)
+    metal(TM2, VSS_LINE["vc1"] - 1.2, y - 1.0, VSS_LINE["vc2"] + 1.2, y + 1.0)
+
+for net in ("vc1", "vc2"):
+    x = VSS_LINE[net]
+    metal(TM2, x - 1.2, BOTTOM_STRAP_Y - 1.0, x + 1.2, TOP_STRAP_Y + 1.0)
+    # vss lines down to the bottom plates beside the ring
+    tv2(x, BOTTOM_STRAP_Y)
+    metal(TM1, x - 1.2, BOTTOM_STRAP_Y - 1.2, x + 1.2, BOTTOM_STRAP_Y + 1.2)
+    via(x, BOTTOM_STRAP_Y, 5)
+    outward = -1.0 if net == "vc1" else 1.0
+    edge = (LEFT_EDGE - 0.1) if net == "vc1" else (RIGHT_EDGE + 0.1)
+    metal(5, x + 1.2 * outward, BOTTOM_STRAP_Y - 1.0, edge, BOTTOM_STRAP_Y + 1.0)
+
+# vc1 and vc2 buses on topmetal1, down the sides and along the bottom to the switches below the middle
+STEER = {"vc1": MIDDLE - 4.0, "vc2": MIDDLE + 4.0}
+for net in ("vc1", "vc2"):
+    x = BUS[net]
+    metal(TM1, x - 1.2, RUN_Y - 1.2, x + 1.2, BUS_TOP)
+    metal(TM1, x, RUN_Y - 1.2, STEER[net] + (1.2 if net == "vc1" else -1.2), RUN_Y + 1.2)
+    stack(STEER[net], RUN_Y, 2, 6)
+
+# trim plates' bottom plates: one metal4 track for each net under each column, down to the channel below
+TRACKS = {0: ["t2b4", "t1b4"], 1: ["t1b4", "t2b4"], 2: ["t1b3", "t2b3"],
+          3: ["t1b2", "t2b2", "t1b1", "t2b1", "t1b0", "t2b0"]}
+TRIM_NETS = [f"t{half}b{bit}" for bit in range(5) for half in (1, 2)]
+LINE_Y = {net: -10.0 - 0.7 * index for index, net in enumerate(TRIM_NETS)}
+line_reach = {net: [] for net in TRIM_NETS}
+
+for column, nets in TRACKS.items():
+    for index, net in enumerate(nets):
+        x = column * PITCH + 0.5 + 0.9 * index
+        rows = [row for row in range(ROWS) if bottom(column, row) == net]
+        for row in rows:
+            box(VIAS[4], x - 0.095, row * PITCH - 0.395, x + 0.095, row * PITCH - 0.205)
+        metal(4, x - 0.15, LINE_Y[net] - 0.15, x + 0.15, max(rows) * PITCH - 0.15)
+        box(VIAS[3], x - 0.095, LINE_Y[net] - 0.095, x + 0.095, LINE_Y[net] + 0.095)
+        line_reach[net].append(x)
+
+# trim switches in a row under the first columns, t1b0 t2b0 t1b1 ... each pair on one trim bit
+SWITCH_Y = -19.5
+TAP_Y = SWITCH_Y - 2.2
+BOTTOM_Y = SWITCH_Y - 4.0
+SWITCH = {"model": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "ng": "1"}
+
+
+def nmos(x, drain_up=True):
+    place("nmos", SWITCH, x, SWITCH_Y)
+    # gate pad below the channel
+    box(GATPOLY, x + 0.34, SWITCH_Y - 0.45, x + 0.47, SWITCH_Y - 0.18)
+    box(GATPOLY, x + 0.255, SWITCH_Y - 0.75, x + 0.555, SWITCH_Y - 0.45)
+    box(CONT, x + 0.325, SWITCH_Y - 0.68, x + 0.485, SWITCH_Y - 0.52)
+    metal(1, x + 0.255, SWITCH_Y - 0.8, x + 0.555, SWITCH_Y - 0.4)
+    via(x + 0.405, SWITCH_Y - 0.6, 1)
+    # source down to the substrate tie, drain pad with its via
+    metal(1, x - 0.4, SWITCH_Y, x + 0.23, SWITCH_Y + 0.3)
+    metal(1, x - 0.4, TAP_Y + 0.4, x - 0.2, SWITCH_Y + 0.3)
+    metal(1, x + 0.5, SWITCH_Y, x + 0.8, SWITCH_Y + 0.3)
+    via(x + 0.65, SWITCH_Y + 0.15, 1)
+    return x + 0.405, x + 0.65
+
+
+for index, net in enumerate(TRIM_NETS):
+    x = 0.8 + 3.2 * index
+    gate, drain = nmos(x)
+    metal(2, drain - 0.15, SWITCH_Y + 0.15, drain + 0.15, LINE_Y[net] + 0.15)
+    box(VIAS[2], drain - 0.095, LINE_Y[net] - 0.095, drain + 0.095, LINE_Y[net] + 0.095)
+    line_reach[net].append(drain)
+    if index % 2:
+        bit = index // 2
+        metal(2, gate - 3.2 - 0.2, SWITCH_Y - 0.75, gate + 0.2, SWITCH_Y - 0.45)
+        metal(2, gate - 1.75, BOTTOM_Y, gate - 1.45, SWITCH_Y - 0.45)
+        port(f"trim{bit}", 2, gate - 1.75, BOTTOM_Y, gate - 1.45, BOTTOM_Y + 0.5)
+
+for net, reach in line_reach.items():
+    metal(3, min(reach) - 0.2, LINE_Y[net] - 0.15, max(reach) + 0.2, LINE_Y[net] + 0.15)
+
+# steering and discharge switches below the middle: MD1, MS1, N-well tie, MS2, MD2, MD3
+STEER_PMOS = {"model": "sg13_lv_pmos", "w": "4u", "l": "0.5u", "ng": "1"}
+
+
+def pmos(x):
+    place("pmos", STEER_PMOS, x, SWITCH_Y)
+    box(GATPOLY, x + 0.34, SWITCH_Y - 0.75, x + 0.84, SWITCH_Y - 0.18)
+    box(CONT, x + 0.51, SWITCH_Y - 0.68, x + 0.67, SWITCH_Y - 0.52)
+    metal(1, x + 0.44, SWITCH_Y - 0.8, x + 0.74, SWITCH_Y - 0.4)
+    via(x + 0.59, SWITCH_Y - 0.6, 1)
+    metal(1, x, SWITCH_Y + 1.8, x + 0.3, SWITCH_Y + 2.2)
+    via(x + 0.15, SWITCH_Y + 2.0, 1)
+    metal(1, x + 0.88, SWITCH_Y + 3.55, x + 1.18, SWITCH_Y + 3.95)
+    via(x + 1.03, SWITCH_Y + 3.75, 1)
+    return x + 0.59, x + 0.15, x + 1.03
+
+
+DRAIN_Y = SWITCH_Y + 3.75
+ms1 = STEER["vc1"] - 1.03
+ms2 = STEER["vc2"] - 1.03
+md1_gate, md1_drain = nmos(ms1 - 3.0)
+ms1_gate, ms1_source, ms1_drain = pmos(ms1)
+ms2_gate, ms2_source, ms2_drain = pmos(ms2)
+md2_gate, md2_drain = nmos(ms2 + 3.0)
+md3_gate, md3_drain = nmos(ms2 + 5.5)
+
+# N-well on ichg, the bulk of both steering switches
+TIE_X = (ms1 + ms2) / 2 - 0.5
+place("ntap1", {"w": "1u", "l": "3u"}, TIE_X, SWITCH_Y + 0.5)
+via(TIE_X + 0.5, SWITCH_Y + 2.0, 1)
+box(NWELL, ms1 - 0.5, SWITCH_Y - 1.0, ms2 + 1.7, SWITCH_Y + 4.5)
+metal(2, ms1_source - 0.15, SWITCH_Y + 1.85, ms2_source + 0.15, SWITCH_Y + 2.15)
+
+# drains: each bus comes straight down onto its steering switch and branches to the discharge switches
+for net, x, drains in (("vc1", ms1_drain, [md1_drain]), ("vc2", ms2_drain, [md2_drain, md3_drain])):
+    metal(2, x - 0.15, DRAIN_Y, x + 0.15, RUN_Y)
+    reach = [x] + drains
+    metal(2, min(reach) - 0.15, DRAIN_Y - 0.15, max(reach) + 0.15, DRAIN_Y + 0.15)
+    for drain in drains:
+        metal(2, drain - 0.15, SWITCH_Y + 0.15, drain + 0.15, DRAIN_Y)
+    port(net, 2, x - 0.15, RUN_Y - 3.0, x + 0.15, RUN_Y - 2.5)
+
+# gates from below, away from the ramps
+metal(2, md1_gate - 0.2, SWITCH_Y - 0.75, ms1_gate + 0.2, SWITCH_Y - 0.45)
+metal(2, ms2_gate - 0.2, SWITCH_Y - 0.75, md2_gate + 0.2, SWITCH_Y - 0.45)
+for name, x in (("qn", (md1_gate + ms1_gate) / 2), ("q", (ms2_gate + md2_gate) / 2), ("rstb", md3_gate),
+                ("ichg", TIE_X + 0.5)):
+    low = SWITCH_Y + 2.0 if name == "ichg" else SWITCH_Y - 0.6
+    metal(2, x - 0.15, BOTTOM_Y, x + 0.15, low)
+    port(name, 2, x - 0.15, BOTTOM_Y, x + 0.15, BOTTOM_Y + 0.5)
+
+# substrate tie under both switch rows, tied up to the vss bottom plates at both ends
+TAP_LEFT = -4.0
+TAP_RIGHT = md3_drain + 4.0
+place("ptap1", {"w": f"{snap(TAP_RIGHT - TAP_LEFT):.3f}u", "l": "0.78u"}, TAP_LEFT, TAP_Y)
+for x in (TAP_LEFT + 1.0, TAP_RIGHT - 1.0):
+    via(x, TAP_Y + 0.39, 1)
+    metal(2, x - 0.15, TAP_Y + 0.39, x + 0.15, -PITCH - 0.3)
+    stack(x, -PITCH - 0.3, 2, 5)
+port("vss", 1, TAP_LEFT + 2.0, TAP_Y + 0.14, TAP_LEFT + 3.0, TAP_Y + 0.64)
+
+# r2: 55 straight rppd pieces joined in metal1 at alternate ends, a dummy piece at each end
+PIECES = 55
+PIECE_PITCH = 0.68
+PIECE_LENGTH = 106.665
+R2_X = VSS_LINE["vc2"] + 5.2
+R2_Y = -6.0
+R2_TOP = R2_Y + PIECE_LENGTH
+piece_x = [R2_X + index * PIECE_PITCH for index in range(PIECES + 2)]
+for x in piece_x:
+    place("rppd", {"w": "0.5u", "l": f"{PIECE_LENGTH}u", "b": "0"}, x, R2_Y)
+
+
+def head(index, upper):
+    return (R2_TOP + 0.13, R2_TOP + 0.43) if upper else (R2_Y - 0.43, R2_Y - 0.13)
+
+
+for index in range(1, PIECES):
+    upper = index % 2 == 0
+    low, high = head(index, upper)
+    metal(1, piece_x[index] + 0.02, low, piece_x[index + 1] + 0.48, high)
+
+# dummies: both ends on vss through a metal2 line along the piece
+VSS_RAIL_Y = R2_Y - 2.1
+for index in (0, PIECES + 1):
+    x = piece_x[index] + 0.25
+    via(x, R2_TOP + 0.28, 1)
+    via(x, R2_Y - 0.28, 1)
+    metal(2, x - 0.15, R2_Y - 0.28, x + 0.15, R2_TOP + 0.28)
+    metal(1, x - 0.23, VSS_RAIL_Y, x + 0.23, R2_Y - 0.13)
+    stack(x, VSS_RAIL_Y, 1, 5)
+last = piece_x[PIECES]
+metal(1, last + 0.02, R2_Y - 0.43, piece_x[PIECES + 1] + 0.48, R2_Y - 0.13)
+metal(5, RIGHT_EDGE, VSS_RAIL_Y - 0.5, piece_x[-1] + 0.5, VSS_RAIL_Y + 0.5)
+
+# vth capacitor above r2, its bottom plate bridged to the dummy column
+CVTH_X = R2_X + 1.2
+CVTH_Y = R2_TOP + 4.5
+place("cmim", {"w": "36.5u", "l": "36.5u"}, CVTH_X, CVTH_Y)
+metal(5, RIGHT_EDGE, CVTH_Y + 17.25, CVTH_X, CVTH_Y + 19.25)
+
+# vth: the first piece's top end up to the capacitor's top plate
+VTH_X = piece_x[1] + 0.25
+VTH_Y = R2_TOP + 1.5
+metal(1, VTH_X - 0.15, R2_TOP + 0.13, VTH_X + 0.15, VTH_Y)
+stack(VTH_X, VTH_Y, 1, 6)
+metal(TM1, VTH_X - 1.0, VTH_Y - 1.0, VTH_X + 1.0, VTH_Y + 1.0)
+tv2(VTH_X, VTH_Y)
+tv2(CVTH_X + 1.4, CVTH_Y + 1.4)
+metal(TM2, VTH_X - 1.0, VTH_Y - 1.0, CVTH_X + 2.4, CVTH_Y + 2.4)
+metal(2, VTH_X - 0.25, VTH_Y - 0.25, VTH_X + 0.25, VTH_Y + 0.25)
+port("vth", 2, VTH_X - 0.25, VTH_Y - 0.25, VTH_X + 0.25, VTH_Y + 0.25)
+
+# vdd passes through unused
+metal(2, LEFT_EDGE, BOTTOM_Y, LEFT_EDGE + 0.3, BOTTOM_Y + 0.5)
+port("vdd", 2, LEFT_EDGE, BOTTOM_Y, LEFT_EDGE + 0.3, BOTTOM_Y + 0.5)
+
+layout.write(output)
