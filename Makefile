@@ -39,7 +39,7 @@ build/logic/steady.ic: build/logic/bedro_ready.spice logic/steady.py
 	python3 logic/steady.py $< $(STDCELL_SPICE) $@
 
 # drawn cells, each from its own klayout script
-LAYOUTS := bedro_comparator bedro_mirror
+LAYOUTS := bedro_comparator bedro_mirror bedro_timing bedro_bias
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -79,15 +79,18 @@ osc: netlists layout
 unit:
 	python3 -m pytest -q tests
 
-# drawn blocks side by side, then the whole oscillator on their extracted netlists and on the
-# schematics side by side, each run on half of the cores, so that no more ngspice runs than cores
-# go at once
+# drawn blocks side by side on a quarter of the cores each, then the whole oscillator on their
+# extracted netlists and on the schematics side by side, each on half of the cores, so that no more
+# ngspice runs than cores go at once
+DRAWN_JOBS := $(shell echo $$(( ($(JOBS) + 3) / 4 )))
+
 test: netlists layout gmid rules unit
-	signoff run signoff/bedro_comparator.toml -j $(VIEW_JOBS) > build/signoff_comparator.log 2>&1 & comparator=$$!; \
-	signoff run signoff/bedro_mirror.toml -j $(VIEW_JOBS) > build/signoff_mirror.log 2>&1; mirror=$$?; \
-	wait $$comparator; comparator=$$?; \
-	cat build/signoff_comparator.log build/signoff_mirror.log; \
-	test $$comparator -eq 0 && test $$mirror -eq 0
+	pids=; for cell in $(LAYOUTS); do \
+		signoff run signoff/$$cell.toml -j $(DRAWN_JOBS) > build/signoff_$$cell.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for cell in $(LAYOUTS); do cat build/signoff_$$cell.log; done; \
+	test $$status -eq 0
 	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
 	signoff run signoff/bedro.toml $(SCHEMATIC_VIEW) -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
 		> build/signoff_schematic.log 2>&1; schematic=$$?; \

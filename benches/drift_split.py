@@ -22,15 +22,14 @@ ROOM = 27.0
 ENDS = (0.0, 70.0)
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
-# term: (cell, device models held at 27 C)
+# term: the device models of each cell held at 27 C. The reference and its copies are held
+# together, because a mirror whose halves sit at different temperatures no longer copies.
 GROUPS = {
-    "r2": ("bedro_timing", {"rppd"}),
-    "switches": ("bedro_timing", MOS),
-    "copies": ("bedro_mirror", {"sg13_lv_pmos"}),
-    "sinks": ("bedro_mirror", {"sg13_lv_nmos"}),
-    "comparators": ("bedro_comparator", MOS),
-    "latch": ("bedro_latch", MOS),
-    "reference": ("bedro_bias", MOS | {"rppd"}),
+    "r2": {"bedro_timing": {"rppd"}},
+    "switches": {"bedro_timing": MOS},
+    "comparators": {"bedro_comparator": MOS},
+    "latch": {"bedro_latch": MOS},
+    "current": {"bedro_bias": MOS | {"rppd"}, "bedro_mirror": MOS},
 }
 
 
@@ -49,8 +48,9 @@ def model_of(line):
     return names[-1] if names else ""
 
 
-def held(text, cell, models, rise):
-    """The cells' netlist with every instance of models inside cell given trise = rise."""
+def held(text, group, rise):
+    """The cells' netlist with every instance of the group's models inside its cells given
+    trise = rise."""
     lines, inside, count = [], None, 0
     for line in logical_lines(text):
         words = line.split()
@@ -58,12 +58,12 @@ def held(text, cell, models, rise):
             inside = words[1]
         elif words and words[0].lower() == ".ends":
             inside = None
-        elif inside == cell and words and words[0][0] in "xX" and model_of(line) in models:
+        elif inside in group and words and words[0][0] in "xX" and model_of(line) in group[inside]:
             line += f" trise={rise:g}"
             count += 1
         lines.append(line)
     if not count:
-        raise MeasurementError(f"no {'/'.join(sorted(models))} instance in {cell}")
+        raise MeasurementError(f"no instance to hold in {', '.join(group)}")
     return "\n".join(lines) + "\n", count
 
 
@@ -83,14 +83,14 @@ def main():
         whole, whole_delay = frequency(f"code{code}_{temp:g}C", code, temp, VDD)
         change = 100 * (whole / reference - 1)
         rows.append((temp, "whole", whole, whole_delay, change, change))
-        for group, (cell, models) in GROUPS.items():
-            text, count = held(cells, cell, models, ROOM - temp)
-            path = os.path.join(os.environ["SIGNOFF_DIR"], f"cells_{group}_{temp:g}C.spice")
+        for name, group in GROUPS.items():
+            text, _ = held(cells, group, ROOM - temp)
+            path = os.path.join(os.environ["SIGNOFF_DIR"], f"cells_{name}_{temp:g}C.spice")
             with open(path, "w") as handle:
                 handle.write(text)
-            hertz, delay = frequency(f"{group}_{temp:g}C", code, temp, VDD, path)
+            hertz, delay = frequency(f"{name}_{temp:g}C", code, temp, VDD, path)
             held_change = 100 * (hertz / reference - 1)
-            rows.append((temp, group, hertz, delay, held_change, change - held_change))
+            rows.append((temp, name, hertz, delay, held_change, change - held_change))
 
     with open(os.path.join(os.environ["SIGNOFF_DIR"], "drift_split.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -59,17 +59,33 @@ C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2040 30 0 1 {name=l30 lab=rstb}
 C {lab_pin.sym} 2000 0 0 1 {name=l31 lab=rst_n}
 C {lab_pin.sym} 2040 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Mrdown l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l33 lab=r}
-C {lab_pin.sym} 220 330 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 180 300 0 1 {name=l35 lab=reset}
-C {lab_pin.sym} 220 300 0 1 {name=l36 lab=vss}
-T {pull-down, l 0.5 for leakage} 160 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=Msdown l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 270 0 1 {name=l37 lab=s}
-C {lab_pin.sym} 480 330 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 440 300 0 1 {name=l39 lab=reset}
-C {lab_pin.sym} 480 300 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Mrdown1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=lrd1 lab=r}
+C {lab_pin.sym} 180 300 0 1 {name=lrg1 lab=reset}
+C {lab_pin.sym} 220 300 0 1 {name=lrb1 lab=vss}
+N 220 330 220 370 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mrdown2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 400 0 1 {name=lrg2 lab=reset}
+C {lab_pin.sym} 220 400 0 1 {name=lrb2 lab=vss}
+C {lab_pin.sym} 220 430 0 1 {name=lrs2 lab=vss}
+N 220 350 280 350 {}
+C {lab_wire.sym} 250 350 0 0 {name=lrmid sig_type=std_logic lab=rdown_mid}
+C {capa.sym} 280 380 0 0 {name=Cw10 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 280 410 0 1 {name=lrw lab=vss}
+T {pull-downs of two 0.15/0.13 in series: their leak at ff and 70 C subtracts from the comparator's weak output and acts as an offset, and the stack leaks several times less than one 0.15/0.5} 100 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=Msdown1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 270 0 1 {name=lsd1 lab=s}
+C {lab_pin.sym} 440 300 0 1 {name=lsg1 lab=reset}
+C {lab_pin.sym} 480 300 0 1 {name=lsb1 lab=vss}
+N 480 330 480 370 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 400 0 0 {name=Msdown2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 400 0 1 {name=lsg2 lab=reset}
+C {lab_pin.sym} 480 400 0 1 {name=lsb2 lab=vss}
+C {lab_pin.sym} 480 430 0 1 {name=lss2 lab=vss}
+N 480 350 540 350 {}
+C {lab_wire.sym} 510 350 0 0 {name=lsmid sig_type=std_logic lab=sdown_mid}
+C {capa.sym} 540 380 0 0 {name=Cw11 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 540 410 0 1 {name=lsw lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 300 0 0 {name=Mpa_rst l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 740 330 0 1 {name=l42 lab=stack_a1}
