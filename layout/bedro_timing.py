@@ -71,61 +71,92 @@ def port(name, level, x1, y1, x2, y2):
 
 # capacitor array: 10 columns by 16 rows of 7u x 7u plates in a ring of dummies. each row is one side, vc1 on
 # rows 0-2, 9-11, 13 and 14 and vc2 on the rest: both sides have the same centroid, one edge row each and only
-# five boundaries between them, and each bit's C1 and C2 plates share their columns
+# five boundaries between them
 PITCH = 8.5
 COLUMNS = 10
 ROWS = 16
 UNIT = {"w": "7u", "l": "7u"}
 VC1_ROWS = (0, 1, 2, 9, 10, 11, 13, 14)
-# bits 2, 1 and 0 and one fixed plate of each side in the fourth column, rows paired by centroid
-FOURTH_COLUMN = {0: 2, 1: 2, 10: 2, 11: 2, 2: 1, 13: 1, 9: 0, 4: 2, 5: 2, 6: 2, 7: 2, 3: 1, 12: 1, 8: 0}
+
+# trim plates are turned: the bottom plate sits on the ramp and the switch hangs on the top plate, which its
+# own bottom plate shields from the substrate. each bit of a side is one group at the row end next to a
+# channel, vc1 on the left and vc2 on the right, and the rows were picked so that both sides see the same
+# number of edges between trim and fixed bottom plates and no bit of one side borders the other side's trim
+TRIM_ROWS = {"vc1": {1: 0, 9: 4, 10: 4, 11: 3, 13: 2, 14: 1}, "vc2": {3: 4, 4: 4, 5: 3, 7: 2, 8: 1, 12: 0}}
+GROUP = {4: 8, 3: 8, 2: 4, 1: 2, 0: 1}
+
+# the channel between the side dummies and the array carries the switches and the top plate drops; it must
+# leave room for a topmetal1 pad 1.64 um from the plates' own topmetal1
+CHANNEL = 3.1
+
+# spare plates at both ends of the edge rows, tied to vss like the ring
+SPARE = [(column, row) for row in (0, ROWS - 1) for column in (0, 1, COLUMNS - 2, COLUMNS - 1)]
 
 
 def side(row):
     return "vc1" if row in VC1_ROWS else "vc2"
 
 
-# bottom plate of every plate in the array: vss (fixed part and dummies) or the net of a trim bit
+def trim_bit(column, row):
+    if not 0 <= row < ROWS or not 0 <= column < COLUMNS:
+        return None
+    rows = TRIM_ROWS[side(row)]
+    if row not in rows:
+        return None
+    bit = rows[row]
+    width = GROUP[bit]
+    inside = column < width if side(row) == "vc1" else column >= COLUMNS - width
+    return bit if inside else None
+
+
+def dummy(column, row):
+    return column < 0 or column >= COLUMNS or row < 0 or row >= ROWS
+
+
+# bottom plate net: vss under fixed plates and dummies, the ramp under trim plates
 def bottom(column, row):
-    if column < 0 or column >= COLUMNS or row < 0 or row >= ROWS:
+    if dummy(column, row) or trim_bit(column, row) is None:
         return "vss"
-    prefix = "t1b" if side(row) == "vc1" else "t2b"
-    if column <= 1:
-        return prefix + "4"
-    if column == 2:
-        return prefix + "3"
-    if column == 3 and row in FOURTH_COLUMN:
-        return prefix + str(FOURTH_COLUMN[row])
-    return "vss"
+    return side(row)
+
+
+def plate_x(column):
+    if column < 0:
+        return -PITCH - CHANNEL
+    if column >= COLUMNS:
+        return COLUMNS * PITCH + CHANNEL
+    return column * PITCH
 
 
 def centre(column, row):
-    return column * PITCH + 3.5, row * PITCH + 3.5
+    return plate_x(column) + 3.5, row * PITCH + 3.5
 
 
 PLATES = [(column, row) for column in range(-1, COLUMNS + 1) for row in range(-1, ROWS + 1)]
 for column, row in PLATES:
-    place("cmim", UNIT, column * PITCH, row * PITCH)
+    place("cmim", UNIT, plate_x(column), row * PITCH)
 
-# vss bottom plates bridged on metal5, narrow enough to stay below the wide-metal width
+# bottom plates bridged on metal5 to their like, narrow enough to stay below the wide-metal width
 for column, row in PLATES:
-    if bottom(column, row) != "vss":
-        continue
+    net = bottom(column, row)
     x, y = centre(column, row)
-    if (column + 1, row) in PLATES and bottom(column + 1, row) == "vss":
-        metal(5, x + 3.6, y - 1.0, x + PITCH - 3.6, y + 1.0)
-    if (column, row + 1) in PLATES and bottom(column, row + 1) == "vss":
+    right = centre(column + 1, row)[0]
+    if (column + 1, row) in PLATES and bottom(column + 1, row) == net:
+        metal(5, x + 3.6, y - 1.0, right - 3.6, y + 1.0)
+    if net == "vss" and (column, row + 1) in PLATES and bottom(column, row + 1) == "vss":
         metal(5, x - 1.0, y + 3.6, x + 1.0, y + PITCH - 3.6)
 
-# top plates: topmetal1 can't leave a plate (MIM.e), so every top plate goes up to topmetal2, to its row's
-# strap above the centre or, for a dummy, to a vss link below it. the top row of dummies is tied above its
-# centre so that the last vc2 row sees as much vss as the first vc1 row
+# top plates: topmetal1 can't leave a plate (MIM.e), so every top plate goes up to topmetal2, a fixed plate to
+# its row's strap above the centre, a trim plate to its group's strap below the centre and a dummy to a vss
+# link. the top row of dummies is tied above its centre so that the last vc2 row sees as much vss as the
+# first vc1 row
 STRAP = 2.125
-LEFT_EDGE = -PITCH
-RIGHT_EDGE = COLUMNS * PITCH + 7.0
+LEFT_EDGE = plate_x(-1)
+RIGHT_EDGE = plate_x(COLUMNS) + 7.0
 MIDDLE = (LEFT_EDGE + RIGHT_EDGE) / 2
-BUS = {"vc1": -11.1, "vc2": 2 * MIDDLE + 11.1}
-VSS_LINE = {"vc1": -15.3, "vc2": 2 * MIDDLE + 15.3}
+BUS = {"vc1": LEFT_EDGE - 2.6, "vc2": 2 * MIDDLE - LEFT_EDGE + 2.6}
+VSS_LINE = {"vc1": LEFT_EDGE - 6.8, "vc2": 2 * MIDDLE - LEFT_EDGE + 6.8}
+DROP = {"vc1": -CHANNEL / 2 - 0.75, "vc2": 2 * MIDDLE + CHANNEL / 2 + 0.75}
 BOTTOM_STRAP_Y = centre(0, -1)[1] - STRAP
 TOP_STRAP_Y = centre(0, ROWS)[1] + STRAP
 BUS_TOP = centre(0, ROWS - 1)[1] + STRAP + 0.95
@@ -136,11 +167,16 @@ def tv2(x, y):
     box(VIAS[6], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
+def tm1_pad(x, y):
+    metal(TM1, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
 for row in range(ROWS):
     net = side(row)
     y = centre(0, row)[1] + STRAP
     for column in range(COLUMNS):
-        tv2(centre(column, row)[0], y)
+        if trim_bit(column, row) is None and (column, row) not in SPARE:
+            tv2(centre(column, row)[0], y)
     tv2(BUS[net], y)
     if net == "vc1":
         metal(TM2, BUS[net] - 0.95, y - 1.0, centre(COLUMNS - 1, row)[0] + 0.95, y + 1.0)
@@ -150,8 +186,13 @@ for row in range(ROWS):
     # the side dummies, each by a link of its own to the vss line beside it
     y = centre(0, row)[1] - STRAP
     left, right = centre(-1, row)[0], centre(COLUMNS, row)[0]
-    tv2(left, y)
-    tv2(right, y)
+    if row in (0, ROWS - 1):
+        left, right = centre(1, row)[0], centre(COLUMNS - 2, row)[0]
+        for column in (0, 1, -1, COLUMNS - 2, COLUMNS - 1, COLUMNS):
+            tv2(centre(column, row)[0], y)
+    else:
+        tv2(left, y)
+        tv2(right, y)
     metal(TM2, VSS_LINE["vc1"] - 1.2, y - 1.0, left + 0.95, y + 1.0)
     metal(TM2, right - 0.95, y - 1.0, VSS_LINE["vc2"] + 1.2, y + 1.0)
 
@@ -179,28 +220,106 @@ for net in ("vc1", "vc2"):
     metal(TM1, x, RUN_Y - 1.2, STEER[net] + (1.2 if net == "vc1" else -1.2), RUN_Y + 1.2)
     stack(STEER[net], RUN_Y, 2, 6)
 
-# trim plates' bottom plates: one metal4 track for each net under each column, down to the channel below
-TRACKS = {0: ["t2b4", "t1b4"], 1: ["t1b4", "t2b4"], 2: ["t1b3", "t2b3"],
-          3: ["t1b2", "t2b2", "t1b1", "t2b1", "t1b0", "t2b0"]}
-TRIM_NETS = [f"t{half}b{bit}" for bit in range(5) for half in (1, 2)]
-LINE_Y = {net: -10.0 - 0.7 * index for index, net in enumerate(TRIM_NETS)}
-line_reach = {net: [] for net in TRIM_NETS}
+# trim switches in the channels, mirrored on the right. x offsets below are for the left channel and flip
+# their sign on the right
+SWITCH = {"model": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "ng": "1"}
 
-for column, nets in TRACKS.items():
-    for index, net in enumerate(nets):
-        x = column * PITCH + 0.5 + 0.9 * index
-        rows = [row for row in range(ROWS) if bottom(column, row) == net]
-        for row in rows:
-            box(VIAS[4], x - 0.095, row * PITCH - 0.395, x + 0.095, row * PITCH - 0.205)
-        metal(4, x - 0.15, LINE_Y[net] - 0.15, x + 0.15, max(rows) * PITCH - 0.15)
-        box(VIAS[3], x - 0.095, LINE_Y[net] - 0.095, x + 0.095, LINE_Y[net] + 0.095)
-        line_reach[net].append(x)
 
-# trim switches in a row under the first columns, t1b0 t2b0 t1b1 ... each pair on one trim bit
+def mirrored_box(target, origin, sign, a, b, y1, y2):
+    box(target, origin + sign * a, y1, origin + sign * b, y2)
+
+
+def channel_switch(net, y):
+    sign = 1.0 if net == "vc1" else -1.0
+    drain_x = DROP[net]
+    origin = drain_x - sign * 0.65
+    low = y - 0.15
+    cell = layout.create_cell("nmos", "SG13_dev", SWITCH)
+    turn = pya.DTrans.R0 if sign > 0 else pya.DTrans.M90
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, snap(origin), snap(low))))
+    # gate pad below the channel
+    mirrored_box(GATPOLY, origin, sign, 0.34, 0.47, low - 0.45, low - 0.18)
+    mirrored_box(GATPOLY, origin, sign, 0.255, 0.555, low - 0.75, low - 0.45)
+    mirrored_box(CONT, origin, sign, 0.325, 0.485, low - 0.68, low - 0.52)
+    mirrored_box(METALS[1], origin, sign, 0.255, 0.555, low - 0.8, low - 0.4)
+    gate_x = origin + sign * 0.405
+    via(gate_x, low - 0.6, 1)
+    # source out to a substrate tie and up into the dummy's bottom plate
+    tie_x = origin - sign * 1.0
+    mirrored_box(METALS[1], origin, sign, -2.5, 0.23, low, low + 0.3)
+    stack(tie_x, low + 0.15, 1, 5)
+    tap_x = origin - sign * 2.0
+    place("ptap1", {"w": "0.78u", "l": "0.78u"}, tap_x - (0.78 if sign > 0 else 0.0), low - 0.24)
+    # drain up to the trim plates' strap
+    stack(drain_x, y, 1, 5)
+    via(drain_x, y, 5)
+    tm1_pad(drain_x, y)
+    tv2(drain_x, y)
+    return gate_x
+
+
+TRIM_LINE_Y = {bit: -12.0 - 0.7 * bit for bit in range(5)}
+trim_reach = {bit: [] for bit in range(5)}
+for net in ("vc1", "vc2"):
+    sign = 1.0 if net == "vc1" else -1.0
+    rows = sorted(TRIM_ROWS[net])
+    switch_rows = {}
+    for row in rows:
+        switch_rows.setdefault(TRIM_ROWS[net][row], row)
+    for row in rows:
+        bit = TRIM_ROWS[net][row]
+        width = GROUP[bit]
+        cy = centre(0, row)[1]
+        drop = DROP[net]
+
+        # ramp onto the turned plates' bottom plates through the channel
+        upper = cy + STRAP
+        tv2(drop, upper)
+        tm1_pad(drop, upper)
+        via(drop, upper, 5)
+        near = plate_x(0) - 0.5 if net == "vc1" else plate_x(COLUMNS - 1) + 7.5
+        metal(5, drop, upper - 0.5, near, upper + 0.5)
+
+        # the group's top plates on one strap below the centre
+        lower = cy - STRAP
+        columns = [column for column in range(COLUMNS) if trim_bit(column, row) is not None]
+        for column in columns:
+            tv2(centre(column, row)[0], lower)
+        far = centre(columns[-1] if net == "vc1" else columns[0], row)[0]
+        metal(TM2, min(drop, far) - 1.0, lower - 1.0, max(drop, far) + 1.0, lower + 1.0)
+        if switch_rows[bit] != row:
+            # second row of bit 4 joins the first on metal3 in the channel
+            stack(drop, lower, 3, 5)
+            via(drop, lower, 5)
+            tm1_pad(drop, lower)
+            tv2(drop, lower)
+            first = centre(0, switch_rows[bit])[1] - STRAP
+            metal(3, drop - 0.15, min(first, lower), drop + 0.15, max(first, lower))
+            continue
+        gate_x = channel_switch(net, lower)
+
+        # trim line: down under the side dummies, the first switch from the bottom innermost
+        order = sorted(set(TRIM_ROWS[net].values()), key=lambda b: switch_rows[b]).index(bit)
+        line_x = drop - sign * (3.6 + 0.8 * order)
+        gate_y = lower - 0.15 - 0.6
+        metal(2, min(gate_x, line_x) - 0.15, gate_y - 0.15, max(gate_x, line_x) + 0.15, gate_y + 0.15)
+        metal(2, line_x - 0.15, TRIM_LINE_Y[bit] - 0.15, line_x + 0.15, gate_y + 0.15)
+        box(VIAS[2], line_x - 0.095, TRIM_LINE_Y[bit] - 0.095, line_x + 0.095, TRIM_LINE_Y[bit] + 0.095)
+        trim_reach[bit].append(line_x)
+
+# trim lines across the bottom to their pins
 SWITCH_Y = -19.5
 TAP_Y = SWITCH_Y - 2.2
 BOTTOM_Y = SWITCH_Y - 4.0
-SWITCH = {"model": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "ng": "1"}
+for bit in range(5):
+    y = TRIM_LINE_Y[bit]
+    pin_x = 4.0 + 4.0 * bit
+    metal(3, min(trim_reach[bit]) - 0.2, y - 0.15, max(trim_reach[bit]) + 0.2, y + 0.15)
+    box(VIAS[2], pin_x - 0.095, y - 0.095, pin_x + 0.095, y + 0.095)
+    metal(2, pin_x - 0.15, BOTTOM_Y, pin_x + 0.15, y + 0.15)
+    metal(2, pin_x - 0.2, y - 0.2, pin_x + 0.2, y + 0.2)
+    metal(3, pin_x - 0.2, y - 0.2, pin_x + 0.2, y + 0.2)
+    port(f"trim{bit}", 2, pin_x - 0.15, BOTTOM_Y, pin_x + 0.15, BOTTOM_Y + 0.5)
 
 
 def nmos(x, drain_up=True):
@@ -218,21 +337,6 @@ def nmos(x, drain_up=True):
     via(x + 0.65, SWITCH_Y + 0.15, 1)
     return x + 0.405, x + 0.65
 
-
-for index, net in enumerate(TRIM_NETS):
-    x = 0.8 + 3.2 * index
-    gate, drain = nmos(x)
-    metal(2, drain - 0.15, SWITCH_Y + 0.15, drain + 0.15, LINE_Y[net] + 0.15)
-    box(VIAS[2], drain - 0.095, LINE_Y[net] - 0.095, drain + 0.095, LINE_Y[net] + 0.095)
-    line_reach[net].append(drain)
-    if index % 2:
-        bit = index // 2
-        metal(2, gate - 3.2 - 0.2, SWITCH_Y - 0.75, gate + 0.2, SWITCH_Y - 0.45)
-        metal(2, gate - 1.75, BOTTOM_Y, gate - 1.45, SWITCH_Y - 0.45)
-        port(f"trim{bit}", 2, gate - 1.75, BOTTOM_Y, gate - 1.45, BOTTOM_Y + 0.5)
-
-for net, reach in line_reach.items():
-    metal(3, min(reach) - 0.2, LINE_Y[net] - 0.15, max(reach) + 0.2, LINE_Y[net] + 0.15)
 
 # steering and discharge switches below the middle: MD1, MS1, N-well tie, MS2, MD2, MD3
 STEER_PMOS = {"model": "sg13_lv_pmos", "w": "4u", "l": "0.5u", "ng": "1"}
@@ -289,7 +393,7 @@ for name, x in (("qn", (md1_gate + ms1_gate) / 2), ("q", (ms2_gate + md2_gate) /
 TAP_LEFT = -4.0
 TAP_RIGHT = md3_drain + 4.0
 place("ptap1", {"w": f"{snap(TAP_RIGHT - TAP_LEFT):.3f}u", "l": "0.78u"}, TAP_LEFT, TAP_Y)
-for x in (TAP_LEFT + 1.0, TAP_RIGHT - 1.0):
+for x in (TAP_LEFT + 5.0, TAP_RIGHT - 1.0):
     via(x, TAP_Y + 0.39, 1)
     metal(2, x - 0.15, TAP_Y + 0.39, x + 0.15, -PITCH - 0.3)
     stack(x, -PITCH - 0.3, 2, 5)

@@ -363,12 +363,17 @@ C {lab_pin.sym} 2200 -30 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 30 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {steering pmos with bulk on ichg, so body effect does not eat the copy headroom} -860 120 0 0 0.2 0.2 {}
 T {discharge switches narrow and short for the least leak from the ramp} -860 470 0 0 0.2 0.2 {}
-T {cmin: 49 unit plates of 7u x 7u, 74.62 ff each with side wall, so code 13 holds 62 units, 4.626 pf against 4.624 pf} 0 250 0 0 0.2 0.2 {}
-T {of the former 49.3u plate and 13 units. unit 2 % of cmin, bit k adds 2^k units} 0 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=49 spiceprefix=X}
+T {cmin: 45 unit plates of 7u x 7u, 74.62 ff each with side wall, and about 0.25 pf of drawn wiring on the ramp, so the} 0 250 0 0 0.2 0.2 {}
+T {extracted ramp holds 4.60 pf at code 13 against 4.63 pf planned. bit k adds 2^k units, plates turned so the switch is on the top plate} 0 275 0 0 0.2 0.2 {}
+C {capa.sym} -80 400 0 0 {name=Cwvc1 m=1 value=270f lvs_ignore=open}
+N -80 340 0 340 {}
+N -80 340 -80 370 {}
+C {lab_pin.sym} -80 430 0 1 {name=lwvc1 sig_type=std_logic lab=vss}
+T {drawn ramp wiring, 0.27 pf in the extracted cell at every code} -330 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=45 spiceprefix=X}
 N 0 340 0 370 {}
 C {lab_pin.sym} 0 430 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=CT10 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 400 2 0 {name=CT10 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 N 0 340 150 340 {}
 N 150 340 150 370 {}
 N 150 430 150 450 {}
@@ -380,7 +385,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 130 500 0 0 {name=MT10 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 110 500 0 1 {name=l63 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 150 500 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 530 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CT11 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 400 2 0 {name=CT11 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
 N 150 340 300 340 {}
 N 300 340 300 370 {}
 N 300 430 300 450 {}
@@ -392,7 +397,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=MT11 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 260 500 0 1 {name=l67 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 300 500 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 530 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=CT12 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 400 2 0 {name=CT12 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
 N 300 340 450 340 {}
 N 450 340 450 370 {}
 N 450 430 450 450 {}
@@ -404,7 +409,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 430 500 0 0 {name=MT12 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 410 500 0 1 {name=l71 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 450 500 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 450 530 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CT13 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 2 0 {name=CT13 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
 N 450 340 600 340 {}
 N 600 340 600 370 {}
 N 600 430 600 450 {}
@@ -416,7 +421,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 500 0 0 {name=MT13 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 560 500 0 1 {name=l75 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 600 500 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 530 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=CT14 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 400 2 0 {name=CT14 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
 N 600 340 750 340 {}
 N 750 340 750 370 {}
 N 750 430 750 450 {}
@@ -452,12 +457,17 @@ N -440 410 -420 410 {}
 N -480 330 -440 330 {}
 C {lab_pin.sym} -380 410 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 440 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {cmin: 49 unit plates of 7u x 7u, 74.62 ff each with side wall, so code 13 holds 62 units, 4.626 pf against 4.624 pf} 0 650 0 0 0.2 0.2 {}
-T {of the former 49.3u plate and 13 units. unit 2 % of cmin, bit k adds 2^k units} 0 675 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=49 spiceprefix=X}
+T {cmin: 45 unit plates of 7u x 7u, 74.62 ff each with side wall, and about 0.25 pf of drawn wiring on the ramp, so the} 0 650 0 0 0.2 0.2 {}
+T {extracted ramp holds 4.60 pf at code 13 against 4.63 pf planned. bit k adds 2^k units, plates turned so the switch is on the top plate} 0 675 0 0 0.2 0.2 {}
+C {capa.sym} -80 800 0 0 {name=Cwvc2 m=1 value=270f lvs_ignore=open}
+N -80 740 0 740 {}
+N -80 740 -80 770 {}
+C {lab_pin.sym} -80 830 0 1 {name=lwvc2 sig_type=std_logic lab=vss}
+T {drawn ramp wiring, 0.27 pf in the extracted cell at every code} -330 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=45 spiceprefix=X}
 N 0 740 0 770 {}
 C {lab_pin.sym} 0 830 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 800 0 0 {name=CT20 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 800 2 0 {name=CT20 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 N 0 740 150 740 {}
 N 150 740 150 770 {}
 N 150 830 150 850 {}
@@ -469,7 +479,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 130 900 0 0 {name=MT20 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 110 900 0 1 {name=l86 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 150 900 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 930 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CT21 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 800 2 0 {name=CT21 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
 N 150 740 300 740 {}
 N 300 740 300 770 {}
 N 300 830 300 850 {}
@@ -481,7 +491,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 280 900 0 0 {name=MT21 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 260 900 0 1 {name=l90 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 300 900 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 930 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 800 0 0 {name=CT22 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 800 2 0 {name=CT22 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
 N 300 740 450 740 {}
 N 450 740 450 770 {}
 N 450 830 450 850 {}
@@ -493,7 +503,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 430 900 0 0 {name=MT22 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 410 900 0 1 {name=l94 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 450 900 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 450 930 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CT23 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 800 2 0 {name=CT23 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
 N 450 740 600 740 {}
 N 600 740 600 770 {}
 N 600 830 600 850 {}
@@ -505,7 +515,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 900 0 0 {name=MT23 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 560 900 0 1 {name=l98 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 600 900 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 930 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 800 0 0 {name=CT24 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 800 2 0 {name=CT24 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
 N 600 740 750 740 {}
 N 750 740 750 770 {}
 N 750 830 750 850 {}
@@ -544,9 +554,9 @@ C {lab_pin.sym} -380 810 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 840 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -260 810 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -260 840 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {drawn in whole rows of ten plates, vc1 on rows 0 to 2, 9 to 11, 13 and 14 of sixteen, the bit plates in the first four columns} 900 520 0 0 0.2 0.2 {}
-T {a ring of 56 dummy plates of 7u x 7u around the array, both plates on vss} 900 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 680 0 0 {name=CDUM model=cap_cmim w=7.0e-6 l=7.0e-6 m=56 spiceprefix=X}
+T {drawn in whole rows of ten plates, vc1 on rows 0 to 2, 9 to 11, 13 and 14 of sixteen, each bit one group at a row end} 900 520 0 0 0.2 0.2 {}
+T {a ring of 56 dummy plates of 7u x 7u around the array and 8 spares at the ends of the edge rows, both plates on vss} 900 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 680 0 0 {name=CDUM model=cap_cmim w=7.0e-6 l=7.0e-6 m=64 spiceprefix=X}
 C {lab_pin.sym} 1000 650 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 710 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {an off bit floats on its switch drain, so the switch leak sets how much of it the ramp still sees} 0 1020 0 0 0.2 0.2 {}
