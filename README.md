@@ -41,24 +41,31 @@ run ┘    └ bias_ok ─► rst_n = run · bias_ok ─────────
 
 | Cell | View | Contents |
 |---|---|---|
-| bedro_bias | xschem | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss) and R1 = 720 kohm of rppd, a start-up branch released by a copy of the reference, the bias_ok detector, the enable switches and the pull-ups of the comparator tail references |
+| bedro_bias | xschem, drawn | beta multiplier with an NMOS pair of 1 to 8 (M2's bulk at vss, M1 at the centre of M2's sixteen units) and R1 = 720 kohm of rppd in four folded pieces, a start-up branch released by a copy of the reference, the bias_ok detector, the enable switches and the pull-ups of the comparator tail references |
 | bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, a copy of I/2 into an NMOS diode of its own in moderate inversion, and the two NMOS sinks for the comparators' tails, matched copies of that diode drawn common-centroid with it |
 | bedro_comparator | xschem, drawn | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
-| bedro_timing | xschem | R2 (3 Mohm of rppd) with 2 pF on vth, C1 and C2 of cap_cmim with their binary trim, steering and discharge switches |
-| bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs in reset, buffers for q, its inverse and the latch clock |
+| bedro_timing | xschem, drawn | R2 (3 Mohm of rppd in 55 pieces) with 2 pF on vth, C1 and C2 of 7u x 7u cap_cmim unit plates (45 fixed and 1 to 16 a trim bit) in a common-centroid array, steering and discharge switches |
+| bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs of two devices in series in reset, buffers for q, its inverse and the latch clock |
 | bedro_ready | SystemVerilog, kit cells | start-up logic: two-stage reset synchroniser, four counted edges, ready, a two-stage synchroniser of en on the falling edge of q, a clock gate of a latch and an AND gate, and run = en or the gate, synthesised by Yosys to 23 kit cells for the transistor-level top and taken through the stock OpenROAD flow |
-| bedro | SPICE | hand-written top level with 10 fF of estimated wire on every net between leaves |
+| bedro | SPICE | hand-written top level, with 10 fF of estimated wire on every net between leaves in a subcircuit of its own, bedro_wires (`spice/bedro_wires.spice`) |
 
-The schematics were first typed out by a short script and are edited as the source since then. The
-Makefile netlists them with xschem. Every internal net of a schematic-only leaf carries a 2 fF wire
-estimate. The drawn cells carry none, because their extracted netlists replace the schematics in
-`signoff/bedro.toml` unless it is run with `-D drawn=`.
+The schematics of the comparator, the mirror and the latch were first typed out by a short script
+and are edited as the source since then. Those of the bias and timing cells are drawn with wires.
+Every internal net of every leaf carries an estimated wire load of 2 fF, and the ramps vc1 and vc2
+carry 270 fF more, the wiring that the drawn timing cell adds at every code. Each estimate is a
+capa instance with the attribute lvs_ignore=open, so the Makefile netlists each schematic twice:
+with the estimates into `build/xschem/` for simulation and without them into `build/xschem/lvs/`
+for LVS. A drawn cell is matched against its LVS netlist and simulated as extracted, with no
+estimate. The schematic view simulates every leaf from `build/xschem/` with its estimates, the
+drawn ones included. The top level's estimates stay in both views, since the wiring between leaves
+is not drawn yet, and an LVS netlist of the top leaves bedro_wires out.
 
 ## Layout
 
-bedro_comparator and bedro_mirror are drawn by one short KLayout script each
-(`layout/bedro_comparator.py`, `layout/bedro_mirror.py`), which places the kit's PCells one at a
-time and types the wiring as rectangles and vias. `make layout` writes the GDS into `build/gds/`.
+bedro_comparator, bedro_mirror, bedro_timing and bedro_bias are drawn by one short KLayout script
+each (`layout/bedro_comparator.py`, `layout/bedro_mirror.py`, `layout/bedro_timing.py`,
+`layout/bedro_bias.py`), which places the kit's PCells one at a time and types the wiring as
+rectangles and vias. `make layout` writes the GDS into `build/gds/`.
 
 | Cell | Size | Rows |
 |---|---|---|

@@ -10,4 +10,4 @@ The inner diffusion strips of the 0.3 um wide stacks (MDT, MIN1 and MIN3, MEN an
 
 ## Fix
 
-The Metal1 of every unrouted inner strip is drawn 0.14 um beyond the active at both ends. Every Metal2 track reaches 0.4 um to the left of its riser, and every riser is at least 0.4 um long.
+The Metal1 of every unrouted inner strip is drawn 0.14 um beyond the active at both ends. Every Metal2 track reaches at least 0.4 um past its riser on both sides, and every riser is at least 0.4 um long.
