@@ -4,7 +4,7 @@ bedro slow ramp: 1 ms supply ramp from zero with en tied to the supply, supply a
 .include $ROOT/spice/bedro.spice
 .include $ROOT/spice/bedro_wires.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
+.option klu method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7
 .save v(vdd) v(xdut.bias_ok) v(xdut.q) v(ready) v(clk)
 .tran 200n 1.4m uic
 

@@ -5,8 +5,9 @@ bedro startup: 100 us supply ramp from zero with en tied to the supply, first va
 .include $ROOT/spice/bedro_wires.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * tolerances scaled to the nanoampere branches and femtofarad nodes, because with the default
-* tolerances (1 pA, 1 uV, 10 fC) mismatch samples stopped with 'timestep too small' at a latch flip
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15
+* tolerances (1 pA, 1 uV, 10 fC) mismatch samples stopped with 'timestep too small' at a latch flip.
+* KLU solves the extracted core about a fifth faster than the default solver, with the same figures.
+.option klu method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15
 .save v(clk) v(ready)
 .tran 200n 1.2m uic
 .csparam run_stop=1.2m

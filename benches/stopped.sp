@@ -4,5 +4,5 @@
 .include $ROOT/benches/steady.ic
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * the oscillator's tolerances, because the run passes the last edges before the stop
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15
+.option klu method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15
 .tran 100n 200u

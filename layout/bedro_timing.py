@@ -224,6 +224,10 @@ for net in ("vc1", "vc2"):
 # their sign on the right
 SWITCH = {"model": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "ng": "1"}
 
+# every nmos switch is two devices in series on one shared strip, against the off leak at ff and 70 C. the
+# shared strip needs metal1 of its own, because the pcell's alone is below the minimum area
+STACK_PITCH = 0.51
+
 
 def mirrored_box(target, origin, sign, a, b, y1, y2):
     box(target, origin + sign * a, y1, origin + sign * b, y2)
@@ -232,13 +236,15 @@ def mirrored_box(target, origin, sign, a, b, y1, y2):
 def channel_switch(net, y):
     sign = 1.0 if net == "vc1" else -1.0
     drain_x = DROP[net]
-    origin = drain_x - sign * 0.65
+    origin = drain_x - sign * (0.65 + STACK_PITCH)
     low = y - 0.15
-    cell = layout.create_cell("nmos", "SG13_dev", SWITCH)
     turn = pya.DTrans.R0 if sign > 0 else pya.DTrans.M90
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, snap(origin), snap(low))))
-    # gate pad below the channel
-    mirrored_box(GATPOLY, origin, sign, 0.34, 0.47, low - 0.45, low - 0.18)
+    for offset in (0.0, STACK_PITCH):
+        cell = layout.create_cell("nmos", "SG13_dev", SWITCH)
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, snap(origin + sign * offset), snap(low))))
+    mirrored_box(METALS[1], origin, sign, 0.58, 0.74, low - 0.14, low + 0.44)
+    # both gates joined under the channel onto one pad
+    mirrored_box(GATPOLY, origin, sign, 0.34, 0.47 + STACK_PITCH, low - 0.45, low - 0.18)
     mirrored_box(GATPOLY, origin, sign, 0.255, 0.555, low - 0.75, low - 0.45)
     mirrored_box(CONT, origin, sign, 0.325, 0.485, low - 0.68, low - 0.52)
     mirrored_box(METALS[1], origin, sign, 0.255, 0.555, low - 0.8, low - 0.4)
@@ -322,10 +328,12 @@ for bit in range(5):
     port(f"trim{bit}", 2, pin_x - 0.15, BOTTOM_Y, pin_x + 0.15, BOTTOM_Y + 0.5)
 
 
-def nmos(x, drain_up=True):
+def nmos(x):
     place("nmos", SWITCH, x, SWITCH_Y)
-    # gate pad below the channel
-    box(GATPOLY, x + 0.34, SWITCH_Y - 0.45, x + 0.47, SWITCH_Y - 0.18)
+    place("nmos", SWITCH, x + STACK_PITCH, SWITCH_Y)
+    metal(1, x + 0.58, SWITCH_Y - 0.14, x + 0.74, SWITCH_Y + 0.44)
+    # both gates joined below the channel onto one pad
+    box(GATPOLY, x + 0.34, SWITCH_Y - 0.45, x + 0.47 + STACK_PITCH, SWITCH_Y - 0.18)
     box(GATPOLY, x + 0.255, SWITCH_Y - 0.75, x + 0.555, SWITCH_Y - 0.45)
     box(CONT, x + 0.325, SWITCH_Y - 0.68, x + 0.485, SWITCH_Y - 0.52)
     metal(1, x + 0.255, SWITCH_Y - 0.8, x + 0.555, SWITCH_Y - 0.4)
@@ -333,9 +341,10 @@ def nmos(x, drain_up=True):
     # source down to the substrate tie, drain pad with its via
     metal(1, x - 0.4, SWITCH_Y, x + 0.23, SWITCH_Y + 0.3)
     metal(1, x - 0.4, TAP_Y + 0.4, x - 0.2, SWITCH_Y + 0.3)
-    metal(1, x + 0.5, SWITCH_Y, x + 0.8, SWITCH_Y + 0.3)
-    via(x + 0.65, SWITCH_Y + 0.15, 1)
-    return x + 0.405, x + 0.65
+    drain = x + 0.65 + STACK_PITCH
+    metal(1, drain - 0.15, SWITCH_Y, drain + 0.15, SWITCH_Y + 0.3)
+    via(drain, SWITCH_Y + 0.15, 1)
+    return x + 0.405, drain
 
 
 # steering and discharge switches below the middle: MD1, MS1, N-well tie, MS2, MD2, MD3

@@ -53,7 +53,7 @@ WIRE_FILE = "spice/bedro_wires.spice"
 
 RAMP_FIGURES = ("ithr", "vth_static", "ichg_mean", "duration", "delay_set", "delay_reset")
 
-OPTIONS = ".option method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15"
+OPTIONS = ".option klu method=gear reltol=1e-5 trtol=1 abstol=1e-13 vntol=1e-7 chgtol=3e-15"
 
 
 def supply():

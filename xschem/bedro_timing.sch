@@ -9,10 +9,10 @@ C {iopin.sym} -900 -670 0 0 {name=p2 lab=vss}
 C {ipin.sym} -540 180 0 0 {name=p3 lab=ichg}
 C {iopin.sym} -160 -100 0 0 {name=p4 lab=vth}
 C {iopin.sym} -200 300 0 0 {name=p5 lab=vc1}
-C {iopin.sym} -200 700 0 0 {name=p6 lab=vc2}
-C {ipin.sym} -480 730 0 0 {name=p7 lab=q}
+C {iopin.sym} -200 800 0 0 {name=p6 lab=vc2}
+C {ipin.sym} -480 830 0 0 {name=p7 lab=q}
 C {ipin.sym} -480 330 0 0 {name=p8 lab=qn}
-C {ipin.sym} -320 870 0 0 {name=p9 lab=rstb}
+C {ipin.sym} -310 1050 0 0 {name=p9 lab=rstb}
 C {ipin.sym} -900 -610 0 0 {name=p10 lab=trim0}
 C {ipin.sym} -900 -580 0 0 {name=p11 lab=trim1}
 C {ipin.sym} -900 -550 0 0 {name=p12 lab=trim2}
@@ -362,7 +362,7 @@ C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=RDB w=0.5e-6 l=106.665e-6 model=rppd bod
 C {lab_pin.sym} 2200 -30 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 30 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {steering pmos with bulk on ichg, so body effect does not eat the copy headroom} -860 120 0 0 0.2 0.2 {}
-T {discharge switches narrow and short for the least leak from the ramp} -860 470 0 0 0.2 0.2 {}
+T {discharge switches narrow and short, two in series, for the least leak from the ramp} -860 560 0 0 0.2 0.2 {}
 T {cmin: 45 unit plates of 7u x 7u, 74.62 ff each with side wall, and about 0.25 pf of drawn wiring on the ramp, so the} 0 250 0 0 0.2 0.2 {}
 T {extracted ramp holds 4.60 pf at code 13 against 4.63 pf planned. bit k adds 2^k units, plates turned so the switch is on the top plate} 0 275 0 0 0.2 0.2 {}
 C {capa.sym} -80 400 0 0 {name=Cwvc1 m=1 value=270f lvs_ignore=open}
@@ -381,10 +381,9 @@ N 150 450 150 470 {}
 N 150 450 200 450 {}
 C {capa.sym} 200 480 0 0 {name=Cw55 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 200 510 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 130 500 0 0 {name=MT10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 500 0 0 {name=MT10B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 110 500 0 1 {name=l63 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 150 500 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 150 530 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 400 2 0 {name=CT11 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
 N 150 340 300 340 {}
 N 300 340 300 370 {}
@@ -393,10 +392,9 @@ N 300 450 300 470 {}
 N 300 450 350 450 {}
 C {capa.sym} 350 480 0 0 {name=Cw56 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 350 510 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=MT11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=MT11B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 500 0 1 {name=l67 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 300 500 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 530 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 450 400 2 0 {name=CT12 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
 N 300 340 450 340 {}
 N 450 340 450 370 {}
@@ -405,10 +403,9 @@ N 450 450 450 470 {}
 N 450 450 500 450 {}
 C {capa.sym} 500 480 0 0 {name=Cw57 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 500 510 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 500 0 0 {name=MT12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 500 0 0 {name=MT12B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 410 500 0 1 {name=l71 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 450 500 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 450 530 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 400 2 0 {name=CT13 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
 N 450 340 600 340 {}
 N 600 340 600 370 {}
@@ -417,10 +414,9 @@ N 600 450 600 470 {}
 N 600 450 650 450 {}
 C {capa.sym} 650 480 0 0 {name=Cw58 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 650 510 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 500 0 0 {name=MT13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 500 0 0 {name=MT13B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 500 0 1 {name=l75 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 600 500 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 530 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 750 400 2 0 {name=CT14 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
 N 600 340 750 340 {}
 N 750 340 750 370 {}
@@ -429,14 +425,15 @@ N 750 450 750 470 {}
 N 750 450 800 450 {}
 C {capa.sym} 800 480 0 0 {name=Cw59 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 800 510 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 730 500 0 0 {name=MT14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 500 0 0 {name=MT14B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 710 500 0 1 {name=l79 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 750 500 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 750 530 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {off leakage of the lv nmos grows with w and, through its halo, with l: at ff and 70 C a 2u/0.13u switch leaks 0.95 na} 0 570 0 0 0.2 0.2 {}
-T {and a 1u/10u one 1.2 na, a 0.3u/0.13u one 0.14 na, so every switch on a ramp is 0.3u/0.13u} 0 595 0 0 0.2 0.2 {}
+T {off leakage of the lv nmos grows with w and, through its halo, with l: at ff and 70 C a 2u/0.13u switch leaks 0.95 na} 0 640 0 0 0.2 0.2 {}
+T {and a 1u/10u one 1.2 na, a 0.3u/0.13u one 0.14 na, so every switch on a ramp is 0.3u/0.13u} 0 665 0 0 0.2 0.2 {}
+T {each switch is two in series: the middle node rises in the off state and turns the upper gate negative} 0 690 0 0 0.2 0.2 {}
+T {against its source, so at ff and 70 C the stack leaks 0.06 na against 0.14 na for one device} 0 715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 250 0 0 {name=MS1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 410 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 410 0 0 {name=MD1B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -380 280 -380 340 {}
 N -380 340 -380 380 {}
 N -380 340 -200 340 {}
@@ -448,115 +445,240 @@ N -350 220 -380 220 {}
 N -380 220 -380 180 {}
 N -540 180 -500 180 {}
 N -500 180 -380 180 {}
-N -500 180 -500 620 {}
-N -500 620 -380 620 {}
+N -500 180 -500 720 {}
+N -500 720 -380 720 {}
 N -420 250 -440 250 {}
 N -440 250 -440 330 {}
 N -440 330 -440 410 {}
 N -440 410 -420 410 {}
 N -480 330 -440 330 {}
 C {lab_pin.sym} -380 410 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 440 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {cmin: 45 unit plates of 7u x 7u, 74.62 ff each with side wall, and about 0.25 pf of drawn wiring on the ramp, so the} 0 650 0 0 0.2 0.2 {}
-T {extracted ramp holds 4.60 pf at code 13 against 4.63 pf planned. bit k adds 2^k units, plates turned so the switch is on the top plate} 0 675 0 0 0.2 0.2 {}
-C {capa.sym} -80 800 0 0 {name=Cwvc2 m=1 value=270f lvs_ignore=open}
-N -80 740 0 740 {}
-N -80 740 -80 770 {}
-C {lab_pin.sym} -80 830 0 1 {name=lwvc2 sig_type=std_logic lab=vss}
-T {drawn ramp wiring, 0.27 pf in the extracted cell at every code} -330 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=45 spiceprefix=X}
-N 0 740 0 770 {}
-C {lab_pin.sym} 0 830 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 800 2 0 {name=CT20 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
-N 0 740 150 740 {}
-N 150 740 150 770 {}
-N 150 830 150 850 {}
-N 150 850 150 870 {}
-N 150 850 200 850 {}
-C {capa.sym} 200 880 0 0 {name=Cw60 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 910 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 130 900 0 0 {name=MT20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 110 900 0 1 {name=l86 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 150 900 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 150 930 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 800 2 0 {name=CT21 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
-N 150 740 300 740 {}
-N 300 740 300 770 {}
-N 300 830 300 850 {}
-N 300 850 300 870 {}
-N 300 850 350 850 {}
-C {capa.sym} 350 880 0 0 {name=Cw61 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 350 910 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 900 0 0 {name=MT21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 900 0 1 {name=l90 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 300 900 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 930 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 800 2 0 {name=CT22 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
-N 300 740 450 740 {}
-N 450 740 450 770 {}
-N 450 830 450 850 {}
-N 450 850 450 870 {}
-N 450 850 500 850 {}
-C {capa.sym} 500 880 0 0 {name=Cw62 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 500 910 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 900 0 0 {name=MT22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 410 900 0 1 {name=l94 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 450 900 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 450 930 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 800 2 0 {name=CT23 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
-N 450 740 600 740 {}
-N 600 740 600 770 {}
-N 600 830 600 850 {}
-N 600 850 600 870 {}
-N 600 850 650 850 {}
-C {capa.sym} 650 880 0 0 {name=Cw63 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 650 910 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 900 0 0 {name=MT23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 900 0 1 {name=l98 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 600 900 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 930 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 800 2 0 {name=CT24 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
-N 600 740 750 740 {}
-N 750 740 750 770 {}
-N 750 830 750 850 {}
-N 750 850 750 870 {}
-N 750 850 800 850 {}
-C {capa.sym} 800 880 0 0 {name=Cw64 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 800 910 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 730 900 0 0 {name=MT24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 710 900 0 1 {name=l102 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 750 900 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 750 930 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {off leakage of the lv nmos grows with w and, through its halo, with l: at ff and 70 C a 2u/0.13u switch leaks 0.95 na} 0 970 0 0 0.2 0.2 {}
-T {and a 1u/10u one 1.2 na, a 0.3u/0.13u one 0.14 na, so every switch on a ramp is 0.3u/0.13u} 0 995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 650 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 810 0 0 {name=MD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 810 0 0 {name=MD3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c2 also cleared in reset} -300 900 0 0 0.2 0.2 {}
-N -380 680 -380 740 {}
-N -380 740 -380 780 {}
-N -380 740 -260 740 {}
-N -260 740 -260 780 {}
-N -260 740 -200 740 {}
-N -200 740 0 740 {}
-N -200 740 -200 700 {}
-N -380 650 -350 650 {}
-N -350 650 -350 620 {}
-N -350 620 -380 620 {}
-N -420 650 -440 650 {}
-N -440 650 -440 730 {}
-N -440 730 -440 810 {}
-N -440 810 -420 810 {}
-N -480 730 -440 730 {}
-N -300 810 -320 810 {}
-N -320 810 -320 870 {}
-C {lab_pin.sym} -380 810 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 840 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -260 810 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -260 840 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {cmin: 45 unit plates of 7u x 7u, 74.62 ff each with side wall, and about 0.25 pf of drawn wiring on the ramp, so the} 0 750 0 0 0.2 0.2 {}
+T {extracted ramp holds 4.60 pf at code 13 against 4.63 pf planned. bit k adds 2^k units, plates turned so the switch is on the top plate} 0 775 0 0 0.2 0.2 {}
+C {capa.sym} -80 900 0 0 {name=Cwvc2 m=1 value=270f lvs_ignore=open}
+N -80 840 0 840 {}
+N -80 840 -80 870 {}
+C {lab_pin.sym} -80 930 0 1 {name=lwvc2 sig_type=std_logic lab=vss}
+T {drawn ramp wiring, 0.27 pf in the extracted cell at every code} -330 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=45 spiceprefix=X}
+N 0 840 0 870 {}
+C {lab_pin.sym} 0 930 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 900 2 0 {name=CT20 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+N 0 840 150 840 {}
+N 150 840 150 870 {}
+N 150 930 150 950 {}
+N 150 950 150 970 {}
+N 150 950 200 950 {}
+C {capa.sym} 200 980 0 0 {name=Cw60 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 1010 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 1000 0 0 {name=MT20B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 110 1000 0 1 {name=l86 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 150 1000 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 900 2 0 {name=CT21 model=cap_cmim w=7.0e-6 l=7.0e-6 m=2 spiceprefix=X}
+N 150 840 300 840 {}
+N 300 840 300 870 {}
+N 300 930 300 950 {}
+N 300 950 300 970 {}
+N 300 950 350 950 {}
+C {capa.sym} 350 980 0 0 {name=Cw61 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 350 1010 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1000 0 0 {name=MT21B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1000 0 1 {name=l90 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 300 1000 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 450 900 2 0 {name=CT22 model=cap_cmim w=7.0e-6 l=7.0e-6 m=4 spiceprefix=X}
+N 300 840 450 840 {}
+N 450 840 450 870 {}
+N 450 930 450 950 {}
+N 450 950 450 970 {}
+N 450 950 500 950 {}
+C {capa.sym} 500 980 0 0 {name=Cw62 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 1010 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 1000 0 0 {name=MT22B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 410 1000 0 1 {name=l94 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 450 1000 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 900 2 0 {name=CT23 model=cap_cmim w=7.0e-6 l=7.0e-6 m=8 spiceprefix=X}
+N 450 840 600 840 {}
+N 600 840 600 870 {}
+N 600 930 600 950 {}
+N 600 950 600 970 {}
+N 600 950 650 950 {}
+C {capa.sym} 650 980 0 0 {name=Cw63 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 650 1010 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 1000 0 0 {name=MT23B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 1000 0 1 {name=l98 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 600 1000 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 750 900 2 0 {name=CT24 model=cap_cmim w=7.0e-6 l=7.0e-6 m=16 spiceprefix=X}
+N 600 840 750 840 {}
+N 750 840 750 870 {}
+N 750 930 750 950 {}
+N 750 950 750 970 {}
+N 750 950 800 950 {}
+C {capa.sym} 800 980 0 0 {name=Cw64 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 1010 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 1000 0 0 {name=MT24B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 710 1000 0 1 {name=l102 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 750 1000 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {off leakage of the lv nmos grows with w and, through its halo, with l: at ff and 70 C a 2u/0.13u switch leaks 0.95 na} 0 1140 0 0 0.2 0.2 {}
+T {and a 1u/10u one 1.2 na, a 0.3u/0.13u one 0.14 na, so every switch on a ramp is 0.3u/0.13u} 0 1165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 750 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 910 0 0 {name=MD2B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 910 0 0 {name=MD3B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c2 also cleared in reset} -300 1080 0 0 0.2 0.2 {}
+N -380 780 -380 840 {}
+N -380 840 -380 880 {}
+N -380 840 -260 840 {}
+N -260 840 -260 880 {}
+N -260 840 -200 840 {}
+N -200 840 0 840 {}
+N -200 840 -200 800 {}
+N -380 750 -350 750 {}
+N -350 750 -350 720 {}
+N -350 720 -380 720 {}
+N -420 750 -440 750 {}
+N -440 750 -440 830 {}
+N -440 830 -440 910 {}
+N -440 910 -420 910 {}
+N -480 830 -440 830 {}
+C {lab_pin.sym} -380 910 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -260 910 0 1 {name=l107 sig_type=std_logic lab=vss}
 T {drawn in whole rows of ten plates, vc1 on rows 0 to 2, 9 to 11, 13 and 14 of sixteen, each bit one group at a row end} 900 520 0 0 0.2 0.2 {}
 T {a ring of 56 dummy plates of 7u x 7u around the array and 8 spares at the ends of the edge rows, both plates on vss} 900 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 680 0 0 {name=CDUM model=cap_cmim w=7.0e-6 l=7.0e-6 m=64 spiceprefix=X}
-C {lab_pin.sym} 1000 650 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 710 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {an off bit floats on its switch drain, so the switch leak sets how much of it the ramp still sees} 0 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 780 0 0 {name=CDUM model=cap_cmim w=7.0e-6 l=7.0e-6 m=64 spiceprefix=X}
+C {lab_pin.sym} 1000 750 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 810 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {an off bit floats on its switch drain, so the switch leak sets how much of it the ramp still sees} 0 1215 0 0 0.2 0.2 {}
+N 150 530 150 540 {}
+N 150 540 150 550 {}
+N 150 540 200 540 {}
+C {lab_wire.sym} 180 540 0 0 {name=l111 sig_type=std_logic lab=mt10_mid}
+C {capa.sym} 200 570 0 0 {name=Cw65 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 600 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 580 0 0 {name=MT10A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 110 580 0 1 {name=l113 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 150 580 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 610 0 1 {name=l115 sig_type=std_logic lab=vss}
+N 300 530 300 540 {}
+N 300 540 300 550 {}
+N 300 540 350 540 {}
+C {lab_wire.sym} 330 540 0 0 {name=l116 sig_type=std_logic lab=mt11_mid}
+C {capa.sym} 350 570 0 0 {name=Cw66 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 350 600 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 580 0 0 {name=MT11A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 580 0 1 {name=l118 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 300 580 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 610 0 1 {name=l120 sig_type=std_logic lab=vss}
+N 450 530 450 540 {}
+N 450 540 450 550 {}
+N 450 540 500 540 {}
+C {lab_wire.sym} 480 540 0 0 {name=l121 sig_type=std_logic lab=mt12_mid}
+C {capa.sym} 500 570 0 0 {name=Cw67 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 600 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 580 0 0 {name=MT12A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 410 580 0 1 {name=l123 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 450 580 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 610 0 1 {name=l125 sig_type=std_logic lab=vss}
+N 600 530 600 540 {}
+N 600 540 600 550 {}
+N 600 540 650 540 {}
+C {lab_wire.sym} 630 540 0 0 {name=l126 sig_type=std_logic lab=mt13_mid}
+C {capa.sym} 650 570 0 0 {name=Cw68 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 650 600 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 580 0 0 {name=MT13A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 580 0 1 {name=l128 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 600 580 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 610 0 1 {name=l130 sig_type=std_logic lab=vss}
+N 750 530 750 540 {}
+N 750 540 750 550 {}
+N 750 540 800 540 {}
+C {lab_wire.sym} 780 540 0 0 {name=l131 sig_type=std_logic lab=mt14_mid}
+C {capa.sym} 800 570 0 0 {name=Cw69 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 600 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 580 0 0 {name=MT14A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 710 580 0 1 {name=l133 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 750 580 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 750 610 0 1 {name=l135 sig_type=std_logic lab=vss}
+N 150 1030 150 1040 {}
+N 150 1040 150 1050 {}
+N 150 1040 200 1040 {}
+C {lab_wire.sym} 180 1040 0 0 {name=l136 sig_type=std_logic lab=mt20_mid}
+C {capa.sym} 200 1070 0 0 {name=Cw70 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 1100 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 1080 0 0 {name=MT20A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 110 1080 0 1 {name=l138 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 150 1080 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 1110 0 1 {name=l140 sig_type=std_logic lab=vss}
+N 300 1030 300 1040 {}
+N 300 1040 300 1050 {}
+N 300 1040 350 1040 {}
+C {lab_wire.sym} 330 1040 0 0 {name=l141 sig_type=std_logic lab=mt21_mid}
+C {capa.sym} 350 1070 0 0 {name=Cw71 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 350 1100 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1080 0 0 {name=MT21A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1080 0 1 {name=l143 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 300 1080 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 1110 0 1 {name=l145 sig_type=std_logic lab=vss}
+N 450 1030 450 1040 {}
+N 450 1040 450 1050 {}
+N 450 1040 500 1040 {}
+C {lab_wire.sym} 480 1040 0 0 {name=l146 sig_type=std_logic lab=mt22_mid}
+C {capa.sym} 500 1070 0 0 {name=Cw72 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 500 1100 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 1080 0 0 {name=MT22A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 410 1080 0 1 {name=l148 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 450 1080 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 1110 0 1 {name=l150 sig_type=std_logic lab=vss}
+N 600 1030 600 1040 {}
+N 600 1040 600 1050 {}
+N 600 1040 650 1040 {}
+C {lab_wire.sym} 630 1040 0 0 {name=l151 sig_type=std_logic lab=mt23_mid}
+C {capa.sym} 650 1070 0 0 {name=Cw73 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 650 1100 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 1080 0 0 {name=MT23A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 1080 0 1 {name=l153 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 600 1080 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1110 0 1 {name=l155 sig_type=std_logic lab=vss}
+N 750 1030 750 1040 {}
+N 750 1040 750 1050 {}
+N 750 1040 800 1040 {}
+C {lab_wire.sym} 780 1040 0 0 {name=l156 sig_type=std_logic lab=mt24_mid}
+C {capa.sym} 800 1070 0 0 {name=Cw74 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 800 1100 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 1080 0 0 {name=MT24A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 710 1080 0 1 {name=l158 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 750 1080 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 750 1110 0 1 {name=l160 sig_type=std_logic lab=vss}
+N -440 410 -440 490 {}
+N -440 490 -420 490 {}
+N -380 440 -380 450 {}
+N -380 450 -380 460 {}
+N -380 450 -340 450 {}
+C {lab_wire.sym} -360 450 0 0 {name=l161 sig_type=std_logic lab=md1_mid}
+C {capa.sym} -340 480 0 0 {name=Cw75 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} -340 510 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 490 0 0 {name=MD1A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 490 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 520 0 1 {name=l164 sig_type=std_logic lab=vss}
+N -440 910 -440 990 {}
+N -440 990 -420 990 {}
+N -380 940 -380 950 {}
+N -380 950 -380 960 {}
+N -380 950 -350 950 {}
+C {lab_wire.sym} -370 950 0 0 {name=l165 sig_type=std_logic lab=md2_mid}
+C {capa.sym} -350 980 0 0 {name=Cw76 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} -350 1010 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 990 0 0 {name=MD2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 990 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 1020 0 1 {name=l168 sig_type=std_logic lab=vss}
+N -300 910 -310 910 {}
+N -310 910 -310 990 {}
+N -310 990 -300 990 {}
+N -310 990 -310 1050 {}
+N -260 940 -260 950 {}
+N -260 950 -260 960 {}
+N -260 950 -220 950 {}
+C {lab_wire.sym} -240 950 0 0 {name=l169 sig_type=std_logic lab=md3_mid}
+C {capa.sym} -220 980 0 0 {name=Cw77 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} -220 1010 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 990 0 0 {name=MD3A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 990 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -260 1020 0 1 {name=l172 sig_type=std_logic lab=vss}
