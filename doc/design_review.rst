@@ -244,6 +244,44 @@ test or run that covers it.
        time is met only narrowly: runs of 7cf567d, f5829b5 and 6bb5771, with the same figures, took
        20 min 2 s, 20 min 9 s and 20 min 26 s and up to 150 CPU-minutes. The README gives the CPU
        time of each bench.
+   * - P2
+     - The precision core could not be drawn as planned. R2 is six strips of 980 um and R1 four of
+       350 um, C1 and C2 are single plates whose split into units changes their area and perimeter
+       (LVS compares within 1 %) and adds about one trim step of side-wall capacitance.
+     - serious
+     - R2 drawn as 55 straight pieces joined in metal and R1 as four pieces folded by the PCell,
+       each with dummies, the same pieces in the schematics. C1 and C2 drawn as 7u x 7u unit plates
+       in both views, with the trim plates turned so that each bit's switch hangs on its top plate
+       and each bit's plates grouped, which keeps the wiring of an off bit to 1 to 3 % of its
+       capacitance. Cmin set again from the extracted ramps, 45 units, with the ramp wiring of the
+       drawn cell (0.27 pF) as an estimate on vc1 and vc2 in the schematic.
+     - DRC, LVS and the own rows of ``signoff/bedro_timing.toml`` (ramp_match) and
+       ``signoff/bedro_bias.toml`` (bias_alone_current). Rows trim_accuracy, trim_span_up,
+       trim_span_down and trim_code_margin (best code 2 to 29) in both views of
+       ``signoff/bedro.toml``. ``doc/failures/timing-extracted-capacitance.md`` has the first
+       arrangement, whose off bits kept 7 to 9 % of their capacitance.
+   * - P3
+     - LVS refuses the ideal 10 fF estimates of the top level, and a drawn leaf lost its estimates
+       in the schematic view.
+     - moderate
+     - Every estimate of a leaf is a capa instance with lvs_ignore=open, and the Makefile netlists
+       each leaf twice, into ``build/xschem/`` with its estimates and into ``build/xschem/lvs/``
+       without them. Drawn cells are matched against the second and simulated as extracted. The top
+       level's estimates are the subcircuit bedro_wires, which an LVS netlist of the top leaves out.
+     - The schematic view of CI (``-D drawn= -D netlist=build/xschem/{cell}.spice``) simulates every
+       leaf with its estimates. The four drawn cells pass LVS against the netlists without them.
+   * - P5
+     - The drift aim was pinned on the wrong term: at ff_hot with code 28 the resistor alone gives
+       about -0.8 % at 70 C, so stacked switches alone cannot reach 0.5 %.
+     - moderate
+     - The drift over 0 to 70 C was split into its terms by runs that hold one group of devices at
+       27 C (``benches/drift_split.py``). R2 gives -0.72 % at 70 C at every corner and is
+       partly cancelled by td, whose change with the reference current gives +0.76 %. The split
+       found two terms that were faults: the leakage of the latch's input pull-downs at ff and 70 C
+       (-0.74 %) and of the timing switches (-0.20 %), both cut by stacks of two devices.
+     - Own row temperature_drift_aim (0 to 70 C within 0.5 %, every corner, both views). The split
+       is recorded in the datasheet. ``doc/failures/latch-pulldown-leakage.md`` and
+       ``doc/failures/timing-switch-leakage.md``.
 
 Crossings
 ---------

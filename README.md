@@ -71,15 +71,19 @@ rectangles and vias. `make layout` writes the GDS into `build/gds/`.
 |---|---|---|
 | bedro_comparator | 13.68 um x 45.83 um | input pair D M1a M2a M2b M1b D in an N-well on tail, NMOS row D M5a M3a M4a M6a M6b M4b M3b M5b D, PMOS rows D M7a M8a M8b M7b D and D M10a M9a M9b M10b D in the vdd well |
 | bedro_mirror | 38.66 um x 68.23 um | copies d a b c b a d (a is ithr, b is ichg, c the I/2 feeder of the sink diode, d a dummy stack), each a stack of three 3u/10u, and the sink diode r and the sinks 1 and 2 as folded stacks of six 1u/10u in the order r 1 2 2 1 r between dummy rows, with a vss shield between the sink buses |
+| bedro_timing | 165.48 um x 167.10 um | an array of 10 by 16 unit plates in a ring of dummies, each row one side (vc1 on rows 0 to 2, 9 to 11, 13 and 14, vc2 on the rest, so both sides share a centroid), each trim bit one group at a row end next to its switches, every NMOS switch a stack of two, R2 as 55 rppd pieces in a row with a dummy at each end beside the array, the vth capacitor above R2, the steering and discharge switches below the array |
+| bedro_bias | 114.62 um x 44.98 um | three columns: the NMOS pair as an array of 5 by 8 with M1 at the centre of M2's sixteen units and a ring of 22 dummies, below the detector rows; the PMOS mirror row d 1a 2a 2b 1b d with the start-up capacitor and the detector chains; R1 as four folded pieces between two dummy pieces |
 
-Each drawn cell has a configuration of its own, `signoff/bedro_comparator.toml` and
-`signoff/bedro_mirror.toml`, which runs the kit's KLayout DRC, LVS, extraction and one row on the
-block alone: the open-loop gain of the comparator with a 50 nA bias (`benches/comparator_alone.sp`)
-and the sigma of ichg/ithr over 30 samples (`benches/mirror_match.sp`). `make rules` measures two of
-the kit's rules on both GDS files with the project's own script, `layout/rules.py`: LU.b (every part
-of an N+ area outside an N-well within 20 um of a substrate tie) and the wide-metal spacing of Metal1
-to Metal5 and TopMetal2. `make pictures` writes `doc/bedro_comparator.png` and
-`doc/bedro_mirror.png`.
+Each drawn cell has a configuration of its own (`signoff/bedro_comparator.toml`,
+`signoff/bedro_mirror.toml`, `signoff/bedro_timing.toml`, `signoff/bedro_bias.toml`), which runs
+the kit's KLayout DRC, LVS, extraction and one row on the block alone: the open-loop gain of the
+comparator with a 50 nA bias (`benches/comparator_alone.sp`), the sigma of ichg/ithr over 30
+samples (`benches/mirror_match.sp`), the match of the vc1 and vc2 ramps at code 13 with the same
+100 nA (`benches/timing_alone.sp`), and the reference current of the bias cell alone into one copy
+of I (`benches/bias_alone.sp`). `make rules` measures two of the kit's rules on every GDS file with
+the project's own script, `layout/rules.py`: LU.b (every part of an N+ area outside an N-well within
+20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. `make
+pictures` writes a picture of each drawn cell into `doc/`.
 
 ## Results
 
