@@ -15,14 +15,13 @@ capacitors. The start-up logic bedro_ready counts the first edges after reset, r
 gates the clock so that clk shows only whole periods.
 
 Every figure below is tagged with its view and its run. Most come from the CI run of revision
-5e60d2a and from records of revision 0835277, which simulate the same circuits as the final
-revision. The CI run of the final revision, 6bb5771, gave the same figures, except a supply current
-averaged over one period instead of two (0.6883 against 0.6885 uA). Figures of earlier revisions say so where they stand. "Extracted" means bedro_comparator and
-bedro_mirror as extracted from their drawn layouts, with the other leaves as schematics, which is
-the default view of ``signoff/bedro.toml``. "Schematic" means every leaf as its schematic. "Model"
-means the real-number model ``model/bedro.sv`` with coefficients from block simulations at the named
-corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
-1.32 V, 70 C, bcs passives).
+@CIREV and from the records of revision fd96e33, which simulate the same circuits. Figures of
+earlier revisions say so where they stand. "Extracted" means the extracted core, the default view of
+``signoff/bedro.toml``: bedro_comparator, bedro_mirror, bedro_timing and bedro_bias as extracted from
+their drawn layouts, with bedro_latch and bedro_ready as schematics. "Schematic" means every leaf
+as its schematic with its estimated wire loads. "Model" means the real-number model
+``model/bedro.sv`` with coefficients from block simulations at the named corner. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives).
 
 Pins
 ----
@@ -77,11 +76,10 @@ Frequency and trim
 
 The table gives the untrimmed frequency at codes 0, 13 and 31 on the whole circuit at each
 corner's own supply and temperature, and at code 13 at 1.2 V and 0 C and 70 C, with the model's
-error beside each. Both come from the model bench of ``make model-records`` on revision 0835277
-(extracted view for the transistors, model with the coefficients of the same corner), whose figures
-equal those of the CI run of 5e60d2a. The model is calibrated at the corner's own supply and
-temperature. The points at 1.2 V, 0 C and 70 C lie off that point and show how far the model holds
-away from it.
+error beside each. Both come from the model bench of ``make model-records`` on revision fd96e33
+(extracted view for the transistors, model with the coefficients of the same corner). The model is
+calibrated at the corner's own supply and temperature. The points at 1.2 V, 0 C and 70 C lie off
+that point and show how far the model holds away from it.
 
 .. list-table::
    :header-rows: 1
@@ -91,52 +89,52 @@ away from it.
      - ss_cold
      - ff_hot
    * - Code 0 at the corner, transistors
-     - 40.568 kHz
-     - 33.769 kHz
-     - 48.749 kHz
+     - 41.189 kHz
+     - 34.513 kHz
+     - 49.658 kHz
    * - Code 13 at the corner, transistors
-     - 32.726 kHz
-     - 27.218 kHz
-     - 39.439 kHz
+     - 32.981 kHz
+     - 27.584 kHz
+     - 39.885 kHz
    * - Code 31 at the corner, transistors
-     - 25.822 kHz
-     - 21.461 kHz
-     - 31.182 kHz
+     - 25.958 kHz
+     - 21.671 kHz
+     - 31.482 kHz
    * - Code 13 at 1.2 V and 0 C, transistors
-     - 32.751 kHz
-     - 27.218 kHz
-     - 40.081 kHz
+     - 33.000 kHz
+     - 27.584 kHz
+     - 40.128 kHz
    * - Code 13 at 1.2 V and 70 C, transistors
-     - 32.580 kHz
-     - 27.113 kHz
-     - 39.471 kHz
+     - 32.871 kHz
+     - 27.485 kHz
+     - 39.932 kHz
    * - Model against transistors at codes 0, 13 and 31 at the corner
-     - -0.010, -0.007, -0.004 %
-     - +0.015, +0.007, +0.002 %
-     - -0.174, -0.095, -0.030 %
+     - -0.050, +0.073, +0.055 %
+     - -0.029, +0.077, +0.056 %
+     - -0.194, +0.002, +0.020 %
    * - Model against transistors at code 13, 1.2 V, 0 C and 70 C (off the calibration point)
-     - +0.004, -0.044 %
-     - +0.007, -0.014 %
-     - -0.013, -0.079 %
+     - +0.081, +0.042 %
+     - +0.076, +0.062 %
+     - +0.076, +0.017 %
    * - Worst of the five (row model_agreement, within 1 %)
-     - -0.044 %
-     - +0.015 %
-     - -0.174 %
+     - +0.081 %
+     - +0.077 %
+     - -0.194 %
    * - td at code 13, ramp runs of the model bench
-     - 1.252 us
-     - 1.498 us
-     - 1.173 us
+     - 1.246 us
+     - 1.490 us
+     - 1.052 us
 
-The duty cycle at code 13 is 50.00, 50.00 and 49.99 % on the transistors (osc bench, CI run of
-5e60d2a). The trim step is about 1.5 % of the period per code, and the span from code 13 is +23.6 to
-+24.2 % (code 0) and -20.9 to -21.2 % (code 31) at 1.2 V and 27 C on the model of every corner,
-against the 18 % that the trim rows require.
+The duty cycle at code 13 is @DUTY on the transistors (osc bench, CI run of @CIREV). The
+trim step is about 1.5 % of the period per code, and the span from code 13 is +24.2 to +25.1 %
+(code 0) and -21.0 to -21.5 % (code 31) at 1.2 V and 27 C on the model of every corner, against
+the 18 % that the trim rows require.
 
 The next table holds the trimmed oscillator from the model sweeps of the same run: the best code at
 1.2 V and 27 C, its error, and with that code held the change over 0 to 70 C at 1.2 V, over 1.08 to
 1.32 V at 27 C, and the worst error from 32.768 kHz over the whole grid of supply and temperature.
-The model lies within 0.1 % of the transistors at the points compared above, and the drift rows of
-CI give the transistors' own figures beside it.
+The transistor figures beside the model's are those of the trim and line benches in the CI run of
+revision @CIREV (extracted view).
 
 .. list-table::
    :header-rows: 1
@@ -146,30 +144,32 @@ CI give the transistors' own figures beside it.
      - ss_cold
      - ff_hot
    * - Best code at 1.2 V, 27 C (model; trim bench on transistors)
-     - 13; 13
-     - 2; 2
-     - 28; 28
+     - 13; @CODE_TT
+     - 3; @CODE_SS
+     - 28; @CODE_FF
    * - Its error from 32.768 kHz (model; transistors)
-     - -0.14 %; -0.13 %
-     - -0.61 %; -0.64 %
-     - -0.24 %; -0.18 %
+     - +0.72 %; @ERR_TT
+     - -0.47 %; @ERR_SS
+     - +0.22 %; @ERR_FF
    * - Change over 0 to 70 C, 1.2 V (model; transistors, row temperature_drift)
-     - -0.48 %; -0.44 %
-     - -0.28 %; -0.29 %
-     - -1.28 %; -1.34 %
-   * - Change over 1.08 to 1.32 V, 27 C (model)
-     - -0.08 %
-     - -0.04 %
-     - +0.09 %
+     - -0.36 %; @DRIFT_TT
+     - -0.26 %; @DRIFT_SS
+     - -0.51 %; @DRIFT_FF
+   * - Change over 1.08 to 1.32 V (model at 27 C; transistors at the corner's temperature, row
+       supply_drift)
+     - -0.08 %; @LINE_TT
+     - -0.04 %; @LINE_SS
+     - +0.10 %; @LINE_FF
    * - Worst error over 0 to 70 C and 1.08 to 1.32 V (model)
-     - -0.72 %
-     - -0.95 %
-     - -1.59 %
+     - +0.85 %
+     - -0.80 %
+     - +0.46 %
 
-The transistor figures are those of the trim bench in the CI run of revision 5e60d2a (extracted
-view). ss_cold lands on code 2, so only two codes of margin remain below it. At ff_hot the trimmed
-part leaves the ±1 % band over the full range of supply and temperature, mostly from the drift over
-temperature, which the specification bounds at ±2 %.
+Every corner's best code lies at least three codes inside the trim range, on both views (own row
+trim_code_margin, 2 to 29). With the timing cell drawn, tt lands 0.65 % fast on code 13, because
+Cmin is a whole number of unit plates (45) and one plate more would move the frequency by about 1.5 %. The
+trimmed part stays within ±1 % over the whole range of supply and temperature at every corner on
+the model.
 
 Error budget
 ------------
@@ -178,10 +178,10 @@ The untrimmed error at code 13 is split into three parts at each corner's own su
 temperature. The RC part is the change of the ramp R2 C ithr/ichg from its tt value, the delay part
 the change of td from its tt value, and the centring the error of tt itself. The parts multiply to
 the total. The offset part is the spread from the input offsets of the two comparators, each of
-which moves its half period by Vos over the ramp slope. It uses the offset sigma of 2.44 mV from the
-offset bench (30 samples, extracted, CI run of revision 5e60d2a). The ramp and td come from the
-model's coefficients (``make model-records``, revision 0835277), the slope from vth over the ramp
-time.
+which moves its half period by Vos over the ramp slope. It uses the offset sigma of @OFFSET mV from
+the offset bench (30 samples, extracted, CI run of revision @CIREV). The ramp and td come from the
+model's coefficients (``make model-records``, revision fd96e33), the slope from the threshold over
+the ramp time.
 
 .. list-table:: Before trim, code 13
    :header-rows: 1
@@ -191,42 +191,39 @@ time.
      - ss_cold
      - ff_hot
    * - Ramp R2 C ithr/ichg
-     - 14.03 us
-     - 16.87 us
-     - 11.52 us
+     - 13.90 us
+     - 16.62 us
+     - 11.48 us
    * - td
      - 1.25 us
-     - 1.50 us
-     - 1.17 us
+     - 1.49 us
+     - 1.05 us
    * - RC spread
      - 0.00 %
-     - -15.69 %
-     - +19.65 %
+     - -15.21 %
+     - +19.01 %
    * - Comparator delay
      - 0.00 %
-     - -1.34 %
-     - +0.63 %
+     - -1.35 %
+     - +1.55 %
    * - Centring
-     - -0.14 %
-     - -0.14 %
-     - -0.14 %
+     - +0.72 %
+     - +0.72 %
+     - +0.72 %
    * - Total
-     - -0.14 %
-     - -16.93 %
-     - +20.24 %
+     - +0.72 %
+     - -15.75 %
+     - +21.72 %
    * - Offset, 1 sigma
-     - 0.55 %
-     - 0.63 %
-     - 0.45 %
+     - @OFF1_TT
+     - @OFF1_SS
+     - @OFF1_FF
    * - Offset, 3 sigma
-     - 1.65 %
-     - 1.90 %
-     - 1.35 %
+     - @OFF3_TT
+     - @OFF3_SS
+     - @OFF3_FF
 
-The offset part alone, 0.55 % at tt, and the copy ratio (0.30 %, row copy_ratio_sigma) add in
-quadrature to 0.63 %, against a frequency sigma of 0.80 % over the 30 samples of the mismatch bench
-(CI run of 5e60d2a) and 0.75 % over the 200 samples of ``make mismatch200`` below. The
-rest is the mismatch of the sinks and of R2, C1 and C2, which the sum leaves out.
+@OFFSET_TEXT
 
 Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
 remains is the quantization of the trim, the drift of the oscillator over supply and temperature,
@@ -242,29 +239,98 @@ hot. That last row assumes an offset constant over temperature, which the model 
      - ss_cold
      - ff_hot
    * - Quantization, error of the best code
-     - -0.14 %
-     - -0.61 %
-     - -0.24 %
+     - +0.72 %
+     - -0.47 %
+     - +0.22 %
    * - Temperature, 0 to 70 C
-     - -0.48 %
-     - -0.28 %
-     - -1.28 %
+     - -0.36 %
+     - -0.26 %
+     - -0.51 %
    * - Supply, 1.08 to 1.32 V
      - -0.08 %
      - -0.04 %
-     - +0.09 %
+     - +0.10 %
    * - Offset share, 3 sigma, 0 C and 70 C
-     - +0.16 %, -0.22 %
-     - +0.17 %, -0.22 %
-     - +0.16 %, -0.23 %
+     - @SHARE_TT
+     - @SHARE_SS
+     - @SHARE_FF
+
+Drift over temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The change over 0 to 70 C at 1.2 V with each corner's best code is split into its terms by
+``benches/drift_split.py`` (``signoff sim benches/records.toml driftsplit``). Each run holds one
+group of devices at 27 C, by the kit's trise on every instance of the group, while the rest of the
+circuit goes to 0 C or 70 C. A term's share is the change of the whole circuit less the change with
+its group held. The reference and the mirror are held together, because a mirror whose halves sit
+at different temperatures no longer copies, so their share is that of the reference current, which
+acts through td, together with the copy ratio. The capacitors are no term, since the kit gives
+cap_cmim 3.6 ppm/K, 0.02 % over 43 K. The shares add up to the whole within 0.04 %.
+
+.. list-table:: Shares of the change from 27 C, at 70 C and at 0 C (extracted, revision fd96e33)
+   :header-rows: 1
+
+   * - Term, group held at 27 C
+     - tt, code 13
+     - ss_cold, code 3
+     - ff_hot, code 28
+   * - Whole circuit
+     - -0.33, +0.06 %
+     - -0.27, +0.02 %
+     - -0.45, +0.13 %
+   * - R2, its 55 rppd pieces
+     - -0.72, +0.38 %
+     - -0.72, +0.38 %
+     - -0.73, +0.39 %
+   * - Reference current and copy ratio, bedro_bias and bedro_mirror
+     - +0.77, -0.56 %
+     - +0.84, -0.62 %
+     - +0.75, -0.49 %
+   * - Comparator devices
+     - -0.46, +0.33 %
+     - -0.50, +0.36 %
+     - -0.42, +0.30 %
+   * - Latch
+     - +0.09, -0.07 %
+     - +0.10, -0.07 %
+     - +0.05, -0.06 %
+   * - Leakage of the timing switches
+     - +0.01, -0.02 %
+     - +0.03, -0.01 %
+     - -0.08, -0.01 %
+   * - Rest
+     - -0.02, 0.00 %
+     - -0.02, -0.01 %
+     - -0.03, 0.00 %
+   * - td at 70, 27 and 0 C
+     - 1.187, 1.245, 1.289 us
+     - 1.309, 1.372, 1.423 us
+     - 1.075, 1.135, 1.173 us
+
+R2 dominates and is the same at every corner, -0.72 % at 70 C from rppd's 170 ppm/K and its second
+order term. R2 stays rppd, as the specification's architecture has it, so the design does not
+cancel its coefficient with another resistor. td cancels most of it: the PTAT reference current
+speeds the comparators as they warm by more than their own devices slow them, so td falls by about 8 %
+from 0 to 70 C at every corner.
+
+The split was first made before the timing cell was drawn, where the drift at ff_hot was -1.34 %
+(revision 36d44a4, comparator and mirror extracted). Its largest fault term was the latch, -0.74 %
+at 70 C at ff_hot, from the leakage of the latch's input pull-downs into the weak comparator
+outputs. With the pull-downs as stacks of two devices (revision 709722c, bias extracted as well,
+timing schematic) the split at ff_hot and 70 C read -0.57 % in all: R2 -0.73 %, the reference
+current +0.76 %, the comparators -0.42 %, the latch +0.05 % and the timing switches -0.20 %. The
+switches are stacks of two now as well, which leaves them -0.08 %. The failure notes
+``doc/failures/latch-pulldown-leakage.md`` and ``doc/failures/timing-switch-leakage.md`` hold the
+runs. The drift now lies within ±0.5 % at every corner in both views, ff_hot closest at @AIM_FF
+extracted and @AIM_FF_SCH schematic (own row temperature_drift_aim, CI run of @CIREV).
 
 Trim procedure
 --------------
 
 The period is close to linear in the trim code, because each code adds the same unit of
 capacitance and td grows only slowly with the ramp time. On the model of every corner (``make
-model-records``, revision 0835277, 1.2 V and 27 C) the period departs from the straight line
-through codes 0 and 31 by at most 0.15 of a code step, and one step is 1.50 to 1.53 % of the period
+model-records``, revision fd96e33, 1.2 V and 27 C) the period departs from the straight line
+through codes 0 and 31 by at most 0.18 of a code step, and one step is 1.55 to 1.57 % of the period
 at code 13. The trim bench of CI follows the same procedure on transistors: codes 0, 13 and 31,
 then the code they predict and its neighbour where the error exceeds half a step.
 
@@ -279,10 +345,12 @@ a 1 MHz reference).
    neighbour lies closer, takes up any step that is not uniform.
 
 A tester that can afford one measurement only sets code 13, measures T13 and programs
-n = 13 + round((30.518 us / T13 - 1) / 0.0149), using the step of the tt model. On the model of
-each corner both procedures give the best code (13, 2 and 28 at tt, ss_cold and ff_hot), with the
-errors of the table above. Mismatch moves the period of a part by 0.8 % (1 sigma), about half a
-step, so the one-point procedure should be followed by the check of step 3.
+n = 13 + round((30.518 us / T13 - 1) / 0.0151), using the step of the tt model. On the model of
+each corner the one-point procedure gives the best code (13, 3 and 28 at tt, ss_cold and ff_hot).
+The two-point procedure gives 14 at tt, one code from the best, because tt lies 0.72 % fast at code
+13, close to half a step, where the bend of the period against code decides, and step 3 takes it
+back to 13. Mismatch moves the period of a part by 0.8 % (1 sigma), about half a step, so the
+one-point procedure should be followed by the check of step 3.
 
 Start-up and ready
 ------------------
@@ -302,20 +370,20 @@ and the first clk edge 6.5 periods after it, and clk shows only whole periods.
      - ss_cold
      - ff_hot
    * - ready rises
-     - 225.1 us
-     - 269.8 us
-     - 178.4 us
+     - @RDY_TT
+     - @RDY_SS
+     - @RDY_FF
    * - First valid clk edge (row startup_time, at most 1000 us)
-     - 255.6 us
-     - 306.6 us
-     - 203.8 us
+     - @EDGE_TT
+     - @EDGE_SS
+     - @EDGE_FF
 
-These come from the startup bench in the CI run of revision 5e60d2a, extracted view. The run ends
+These come from the startup bench in the CI run of revision @CIREV, extracted view. The run ends
 9.5 periods after the first clk edge. A valid edge is one after which every period lies within 1 %
 of the settled period, the mean of the last four, and at least eight periods must follow it. In
-that run every period from the first clk edge on lay within 0.002 % of the settled one at every
+that run every period from the first clk edge on lay within @SETTLED of the settled one at every
 corner, so the first clk edge is the valid one. On a 100 us ramp the reference releases the reset
-about 57 us after the ramp starts at tt (225.1 us less 5.5 periods of 30.6 us).
+about @RELEASE after the ramp starts at tt (@RDY_TT less 5.5 periods of @PERIOD_TT).
 
 On a slow ramp the reference and the oscillator start well below the operating range. The slow-ramp
 bench raises the supply from zero to its corner value over 1 ms with en tied to it, and reads the
@@ -384,29 +452,29 @@ with ready high, drops en through 1 kohm with a 1 ns edge 2 ns and 0.2 ns before
 prints the shortest clk high pulse as a share of the q high phase it follows. With en taken directly
 by the gate latch (the logic before this synchroniser) it printed 2.85e-6 at ss_cold: clk pulses of
 0.05 to 0.43 ns reached 0.61 to 1.12 V with en falling 0.155 to 0.245 ns before q
-(``doc/failures/clk-runt-on-disable.md``). With the synchroniser it printed 0.999997, 0.999994 and
-1.000000 at tt, ss_cold and ff_hot (extracted view, ``signoff sim signoff/bedro.toml stop`` on
-revision be45e8d). No transistor run drops en near a falling edge of q, where the synchroniser
+(``doc/failures/clk-runt-on-disable.md``). With the synchroniser it printed @STOP_SS at ss_cold in the CI
+run of revision @CIREV (extracted view), and 0.999997, 0.999994 and 1.000000 at tt, ss_cold and
+ff_hot in an earlier run at every corner (``signoff sim signoff/bedro.toml stop`` on revision
+be45e8d, before the timing and bias cells were drawn). No transistor run drops en near a falling edge of q, where the synchroniser
 samples; the logic testbench covers that edge.
 
 The logic testbench drops en 1 us before, 1 ps before, on, 1 ps after and 1 us after both edges of
 q, early and late in a clk high phase, before ready and while the reference starts, brings it back
 between the two falling edges of a stop, just after a stop and a half period later, and checks that
 run rises with en on every start. It found no clk pulse shorter than the q phase it follows. Of its
-6581 checks none failed, and no output was unknown after reset (rows logic_bench and logic_reset,
-``logic/logictb.sh`` on revision b2739db, model with the committed tt coefficients).
+@LOGIC_CHECKS checks none failed, and no output was unknown after reset (rows logic_bench and logic_reset,
+``logic/logictb.sh`` in the CI run of revision @CIREV, model with the committed tt coefficients).
 
 Supply current
 --------------
 
-The supply current is averaged over two whole periods at code 13 in these records, and over one
-period between falling clk edges by the current bench of CI, with the load flip-flop on a supply of
-its own. The disabled current is reached from a running oscillator: en falls 2 us into a
+The supply current is averaged over one period between falling clk edges at code 13, in these
+records as in the current bench of CI, with the load flip-flop on a supply of its own. The disabled current is reached from a running oscillator: en falls 2 us into a
 run from the steady start, the oscillator stops within two periods, and the current is averaged
 from 180 to 200 us once it has settled within 5 % or 0.1 nA of the 20 us before. All figures come
 from ``signoff sim benches/records.toml current disabled leakage --corner tt,ss_cold,ff_hot`` on
-revision 0835277, extracted view, and agree with the CI run of revision 5e60d2a (0.688 uA, and
-6.68, 0.94 and 162.4 nA). The specification sets 1.2 uA at the typical corner (row
+revision fd96e33, extracted view, and agree with the CI run of revision @CIREV (@IDD_CI uA, and
+@DIS_CI nA). The specification sets 1.2 uA at the typical corner (row
 supply_current), and the design budgets 10 nA with en low at tt (own row disabled_current, printed
 at every corner by the stretch row disabled_current_corners).
 
@@ -420,11 +488,11 @@ at every corner by the stretch row disabled_current_corners).
    * - Supply current, en high
      - 0.688 uA
      - 0.528 uA
-     - 1.165 uA
+     - 1.164 uA
    * - Supply current, en low
-     - 6.68 nA
+     - 6.56 nA
      - 0.94 nA
-     - 162.4 nA
+     - 161.3 nA
 
 ``benches/leakage.sp`` runs the same disabled transient on a copy of the top level with each leaf on
 a supply ammeter of its own (written by ``benches/leaves.py``). At ff_hot the leakage grows with
@@ -443,13 +511,13 @@ fifths of it.
      - 0.30 nA
      - 128.0 nA
    * - bedro_bias, with the pull-ups of the comparator tail references
-     - 2.17 nA
-     - 0.56 nA
-     - 21.6 nA
+     - 2.15 nA
+     - 0.57 nA
+     - 21.3 nA
    * - bedro_latch
-     - 0.34 nA
-     - 0.03 nA
-     - 11.1 nA
+     - 0.23 nA
+     - 0.02 nA
+     - 10.2 nA
    * - bedro_comparator, both
      - 0.11 nA
      - 0.05 nA
@@ -463,9 +531,9 @@ fifths of it.
      - 0
      - 0
    * - Total
-     - 6.68 nA
+     - 6.56 nA
      - 0.94 nA
-     - 162.4 nA
+     - 161.3 nA
 
 bedro_timing draws nothing from vdd, because no device of it sits on its vdd pin: the steering
 switches have their wells on ichg. The ss_cold and ff_hot columns are held to no row.
@@ -473,11 +541,10 @@ switches have their wells on ichg. The ss_cold and ff_hot columns are held to no
 Area
 ----
 
-The comparator and the mirror are drawn (``make layout``). The other leaves have no layout yet,
-so their area is estimated from the device areas of their schematics: MIM capacitors at 1.1 times
-their plate area, rppd resistors at twice their body area for the spacing between strips, and
-MOS devices at 2.5 times their gate area, as the first drawn mirror came out at 2.3 times. The start-up
-logic is counted at its cell area over a placement density of 0.6.
+The comparator, the mirror, the timing cell and the bias cell are drawn (``make layout``), and
+their areas are those of their GDS. The latch has no layout yet and is estimated at 2.5 times its
+gate area, as the first drawn mirror came out at 2.3 times. The start-up logic is counted at its
+cell area over a placement density of 0.6.
 
 .. list-table::
    :header-rows: 1
@@ -492,11 +559,11 @@ logic is counted at its cell area over a placement density of 0.6.
      - drawn, 38.66 x 68.23 um
      - 2638 um2
    * - bedro_timing
-     - estimate, 9231 um2 of MIM, 2940 um2 of rppd
-     - 16030 um2
+     - drawn, 165.48 x 167.10 um
+     - 27652 um2
    * - bedro_bias
-     - estimate, 827 um2 of gate, 700 um2 of rppd, 100 um2 of MIM
-     - 3580 um2
+     - drawn, 114.62 x 44.98 um
+     - 5156 um2
    * - bedro_latch
      - estimate
      - 200 um2
@@ -505,15 +572,21 @@ logic is counted at its cell area over a placement density of 0.6.
      - 823 um2
    * - Sum
      - 
-     - 24525 um2
-   * - Macro, with 25 % for top-level wiring, guard rings and pins
+     - 37723 um2
+   * - Macro, with 25 % for top-level wiring, the supply ring and pins
      - estimate
-     - 0.031 mm2 (about 175 x 175 um)
+     - 0.047 mm2 (about 217 x 217 um)
 
-The timing capacitors and R2 take two thirds of the macro. The stock OpenROAD flow places and routes
-bedro_ready on its own in a die of 100.8 x 100.8 um, because the platform's power grid needs a core
-at least 54 um wide. That block is a check of the logic's timing and routing, not its placement in
-the macro.
+The timing cell takes three quarters of the sum. Its array of 216 plates of 7u x 7u, 152 of them
+in C1 and C2 and 64 in the ring of dummies and the spares, is about 15,600 um2, and R2's 55 pieces
+with the vth capacitor most of the rest. It came out at 1.7 times the plan's 16,000 um2 because the
+plates are spaced for their top-plate vias and the trim switches sit in channels beside the array.
+The bias cell is 1.4 times its plan of 3,600 um2, set by R1's height and the 42 um chains of the
+detector. The macro estimate therefore lies above the 0.04 mm2 that the plan gives the macro, and
+the macro's own layout must take the difference out of the timing array's pitch and ring. The
+stock OpenROAD flow places and routes bedro_ready on its own in a die of 100.8 x 100.8 um, because
+the platform's power grid needs a core at least 54 um wide. That block is a check of the logic's
+timing and routing, not its placement in the macro.
 
 Model
 -----
@@ -598,7 +671,7 @@ level uses at every corner. The routed block below adds 9 clock buffers, a clock
 repair buffers that the transistor runs do not hold.
 
 ``logic/flow.sh`` runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a
-5 % derate on cell and net delays (flow bench in the CI run of revision 5e60d2a).
+5 % derate on cell and net delays (flow bench in the CI run of revision @CIREV).
 
 .. list-table::
    :header-rows: 1
@@ -637,28 +710,32 @@ failures included.
      - View, revision
      - Result
    * - ``make allcodes``: every trim code on the whole circuit at tt, 1.2 V and 27 C
-     - extracted, 0835277
-     - Frequency falls with every code, from 40.568 kHz at code 0 to 25.822 kHz at code 31. The
-       step lies between 1.14 and 1.79 % of the frequency. The span from code 13 is +23.96 % and
-       -21.09 %, the best code is 13 at -0.13 %, and the tt model agrees with every code within
-       0.03 %.
+     - extracted, fd96e33
+     - Frequency falls with every code, from 41.189 kHz at code 0 to 25.958 kHz at code 31. The
+       step lies between 1.18 and 1.93 % of the frequency, the largest at the low codes. The span
+       from code 13 is +24.89 % and -21.29 %, the best code is 13 at +0.65 %, and the tt model
+       agrees with every code within -0.06 to +0.18 %.
    * - ``make model-records``: the model over every code, 1.08 to 1.32 V in 30 mV steps and 0 to
        70 C, at each corner
-     - model, 0835277
+     - model, fd96e33
      - Frequency falls with code at every supply and temperature of every corner. The trimmed
        figures are in the tables above. With the best code held, the worst error over the grid is
-       -0.72 % at tt, -0.95 % at ss_cold and -1.59 % at ff_hot.
+       +0.85 % at tt, -0.80 % at ss_cold and +0.46 % at ff_hot.
+   * - ``signoff sim benches/records.toml driftsplit --corner tt,ss_cold,ff_hot``: the drift over
+       0 to 70 C split into its terms
+     - extracted, fd96e33; 709722c and 36d44a4 before the timing cell was drawn
+     - Recorded under Drift over temperature.
    * - ``make mismatch200``: 200 fixed-seed mismatch samples of the whole circuit at tt, code 13
-     - extracted, 0835277
-     - Every sample ran to the end. The frequency sigma over mean is 0.75 % (row frequency_sigma
-       holds 2 %), from 32.14 to 33.23 kHz. The duty cycle lies between 48.92 and 50.87 %, and td
-       between 0.94 and 1.60 us. On revision e05190d three samples had stopped with 'timestep too
-       small' (``doc/failures/timestep-mismatch-sample.md``).
+     - extracted, fd96e33
+     - @MISMATCH200
    * - ``make corner-records``: supply current with en high and low, the leakage of each leaf once
        disabled, and a 1 ms supply ramp, at every corner
-     - extracted, 0835277 (current, disabled, leakage), 7e107aa and a93670b (slow ramp)
+     - extracted, fd96e33 (current, disabled, leakage), 7e107aa and a93670b (slow ramp)
      - Recorded under supply current and start-up. The slow ramp was not run again on the present
        circuit.
+   * - ``make crossings``: the shortest bench of each block at the crossings of the ranges
+     - extracted, fd96e33
+     - Every row was met. The figures are in ``doc/design_review.rst``.
 
 Plots
 -----
@@ -673,7 +750,9 @@ and 70 C, the points off each corner's calibration point that the model bench co
 .. image:: frequency_temperature.png
 .. image:: frequency_supply.png
 
-The drawn cells, bedro_comparator and bedro_mirror:
+The drawn cells, bedro_comparator, bedro_mirror, bedro_timing and bedro_bias:
 
 .. image:: bedro_comparator.png
 .. image:: bedro_mirror.png
+.. image:: bedro_timing.png
+.. image:: bedro_bias.png

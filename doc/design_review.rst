@@ -287,8 +287,9 @@ Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's ranges,
-with ``make crossings`` (``benches/crossings.toml``) on revision 70962c9. bedro_comparator and
-bedro_mirror are their extracted layouts, the other cells their schematics. The corners are ss at
+with ``make crossings`` (``benches/crossings.toml``) on revision fd96e33. bedro_comparator,
+bedro_mirror, bedro_timing and bedro_bias are their extracted layouts, the latch and the start-up
+logic their schematics. The corners are ss at
 0 C and 1.32 V with wcs passives (ss_cold_hv), ff at 70 C and 1.08 V with bcs passives (ff_hot_lv),
 ss at 0 C and 1.08 V with bcs passives (ss_bcs) and ff at 70 C and 1.32 V with wcs passives (ff_wcs).
 ss at 0 C and 1.08 V with wcs passives is ss_cold, which CI runs. Each figure is held to a row of
@@ -304,50 +305,57 @@ the nominal trim code 13, and the offset and mirror figures are sigmas over 30 f
      - ss_bcs
      - ff_wcs
    * - bias, settling after the ramp (crossing_bias_startup, at most 300 us)
-     - 80.9 us
-     - 80.0 us
-     - 87.1 us
+     - 68.9 us
      - 77.3 us
+     - 79.7 us
+     - 72.5 us
    * - bias, reference current
      - 80.9 nA
-     - 123.3 nA
+     - 123.1 nA
      - 93.7 nA
-     - 105.7 nA
+     - 105.5 nA
    * - gain, open-loop gain (crossing_gain, at least 40 dB)
-     - 45.16 dB
-     - 42.93 dB
-     - 43.83 dB
-     - 43.93 dB
+     - 45.17 dB
+     - 43.01 dB
+     - 43.82 dB
+     - 43.97 dB
    * - offset, sigma of 30 samples (crossing_offset_sigma, at most 3 mV)
-     - 2.89 mV
-     - 2.74 mV
-     - 2.89 mV
-     - 2.74 mV
+     - 1.54 mV
+     - 1.48 mV
+     - 1.54 mV
+     - 1.47 mV
    * - mirror_match, sigma of ichg/ithr (crossing_ratio_sigma, at most 0.65 %)
-     - 0.38 %
-     - 0.33 %
-     - 0.38 %
-     - 0.33 %
+     - 0.31 %
+     - 0.27 %
+     - 0.31 %
+     - 0.27 %
    * - osc, divided clock (crossing_function, 11.47 to 21.30 kHz)
-     - 13.61 kHz
+     - 13.79 kHz
+     - 19.99 kHz
      - 19.87 kHz
-     - 19.85 kHz
-     - 13.56 kHz
+     - 13.82 kHz
    * - osc, untrimmed frequency
-     - 27.22 kHz
-     - 39.74 kHz
-     - 39.70 kHz
-     - 27.12 kHz
+     - 27.58 kHz
+     - 39.99 kHz
+     - 39.75 kHz
+     - 27.65 kHz
    * - osc, duty cycle (crossing_duty_cycle, 45 to 55 %)
-     - 50.00 %
-     - 49.99 %
-     - 50.00 %
-     - 49.99 %
+     - 49.96 %
+     - 49.96 %
+     - 49.96 %
+     - 49.96 %
    * - osc, comparator, latch and buffer delay
-     - 1.50 us
-     - 1.06 us
-     - 1.25 us
-     - 1.30 us
+     - 1.49 us
+     - 1.02 us
+     - 1.24 us
+     - 1.24 us
+
+The offset sigmas are lower than those of the run on revision 70962c9 (2.74 to 2.89 mV) for the
+same seeds. The bias cell now carries its 30 dummy devices in both views, ahead of the comparator
+in the netlist, and that moves the draws of the fixed seed. The offset bench at tt gives 2.44 mV
+on revision 8e80e43, 1.50 mV on revision 3d695d0, the same 1.50 mV there with the bias cell as its
+schematic, and 2.68 and 2.90 mV with seeds 2 and 3 (``signoff sim signoff/bedro.toml offset
+--corner tt --seed N``). The comparator is unchanged, so the change comes from the draws.
 
 The first crossing run found C1 above. The untrimmed frequency is printed but held to no row at the
 crossings, because the trim code is found at 1.2 V and 27 C.
