@@ -187,7 +187,7 @@ everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make osc` | main job: builds the netlists, the start-up logic and the drawn layouts, and runs the whole circuit at the typical corner (`signoff sim signoff/bedro.toml osc --corner tt`) |
-| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on `signoff/bedro_comparator.toml`, `signoff/bedro_mirror.toml`, then `signoff/bedro.toml` on the extracted view and, side by side with it, once more with `-D drawn=` on the schematics, each on half of the cores. The two logs are printed one after the other. |
+| `make test` | builds everything, runs the unit tests and the own rule check, then `signoff run` whole on the configurations of the four drawn cells side by side, each on a quarter of the cores, then `signoff/bedro.toml` on the extracted view and, side by side with it, once more on the schematics (`-D drawn= -D netlist=build/xschem/{cell}.spice`), each on half of the cores. The logs are printed one after the other. |
 
 `.ci/run` checks the tools, installs what is missing, runs `make osc` on its clean clone and then
 `make test`. Every bench runs one ngspice process at a time, so that no more ngspice runs than cores
