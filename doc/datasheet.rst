@@ -349,7 +349,7 @@ n = 13 + round((30.518 us / T13 - 1) / 0.0151), using the step of the tt model. 
 each corner the one-point procedure gives the best code (13, 3 and 28 at tt, ss_cold and ff_hot).
 The two-point procedure gives 14 at tt, one code from the best, because tt lies 0.72 % fast at code
 13, close to half a step, where the bend of the period against code decides, and step 3 takes it
-back to 13. Mismatch moves the period of a part by 0.8 % (1 sigma), about half a step, so the
+back to 13. Mismatch moves the period of a part by 0.67 % (1 sigma), under half a step, so the
 one-point procedure should be followed by the check of step 3.
 
 Start-up and ready
@@ -727,7 +727,10 @@ failures included.
      - Recorded under Drift over temperature.
    * - ``make mismatch200``: 200 fixed-seed mismatch samples of the whole circuit at tt, code 13
      - extracted, fd96e33
-     - @MISMATCH200
+     - Every sample ran to the end. The frequency sigma over mean is 0.67 % (row frequency_sigma
+       holds 2 %), from 32.21 to 33.53 kHz. The duty cycle lies between 49.19 and 50.81 %, and td
+       between 0.94 and 1.68 us. On revision e05190d three samples had stopped with 'timestep too
+       small' (``doc/failures/timestep-mismatch-sample.md``).
    * - ``make corner-records``: supply current with en high and low, the leakage of each leaf once
        disabled, and a 1 ms supply ramp, at every corner
      - extracted, fd96e33 (current, disabled, leakage), 7e107aa and a93670b (slow ramp)

@@ -282,9 +282,10 @@ of each whole-circuit run against the default (`doc/failures/timestep-mismatch-s
 
 `make crossings` runs the shortest bench of each block (bias, gain, offset, mirror_match and osc) at
 four crossings of the specification's ranges: ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, and ss
-and ff transistors each with the passives of the other extreme. Every row of
-`benches/crossings.toml` was met. The figures are in `doc/design_review.rst`, and the run found the
-sink fault C1 recorded there.
+and ff transistors each with the passives of the other extreme. On revision fd96e33, with the
+comparator, mirror, timing and bias cells extracted, every row of `benches/crossings.toml` was met.
+The figures are in `doc/design_review.rst`, and an earlier run found the sink fault C1 recorded
+there.
 
 `make outside` runs two benches of `benches/outside_ci.toml`. The mirror schematic alone over 30
 mismatch samples gives a sigma of ichg/ithr of 0.35 % and of ibias1/ibias2 of 0.57 % at tt (revision
@@ -293,11 +294,14 @@ en, and the reference current settles within 5 % 26.1, 30.2 and 23.4 us after en
 ff_hot (schematic, revision 9a3f7e7, before the mirror change; not run again).
 
 `make mismatch200` runs the mismatch bench of the extracted core over 200 fixed-seed samples at tt.
-On revision 0835277, whose decks and circuits are those of the final revision, every sample ran to
-the end. The frequency sigma/mean was 0.75 % (32.14 to 33.23 kHz), the duty cycle 48.92 to 50.87 %
-and td 0.94 to 1.60 us, in 92 CPU-minutes (19 min of wall time with five runs at a time beside
-other runs). On revision e05190d, before the charge tolerance, samples 47, 154 and 181 had stopped
-with 'timestep too small'.
+On revision fd96e33, with the four drawn cells extracted, every sample ran to the end. The
+frequency sigma/mean was 0.67 % (32.21 to 33.53 kHz), the duty cycle 49.19 to 50.81 % and td 0.94
+to 1.68 us, in 180 minutes of ngspice runs (27 min of wall time with seven runs at a time). On revision e05190d, before the charge tolerance, samples 47, 154 and 181 had
+stopped with 'timestep too small'.
+
+The drift over temperature is split into its terms by `signoff sim benches/records.toml driftsplit
+--corner tt,ss_cold,ff_hot` (`benches/drift_split.py`), which holds one group of devices at 27 C at a
+time. The split of revision fd96e33 is in the datasheet.
 
 ## Files
 
