@@ -1,0 +1,26 @@
+# CI over its CPU budget with the drawn core
+
+## Failure
+
+The first clean-clone run of `.ci/run` with bedro_timing and bedro_bias drawn and extracted (revision f375f07, 8 cores, empty HOME, `/usr/bin/time -v .ci/run`) passed every configuration but took 261 CPU-minutes (15574 s of user and 93 s of system time) and 36 min 27 s, against 160 CPU-minutes and 20 minutes. The benches of `signoff/bedro.toml` took 125 minutes of ngspice runs in the extracted view and 119 in the schematic view, with start-up (28), mismatch (27), model (20) and trim (14) the largest, and the faults 8 more.
+
+## Cause
+
+The machine is slower, not the circuit. One period of the whole circuit at tt (the mismatch bench's deck, one run on the idle machine) took 52.5 CPU-seconds on the cells of revision 8e80e43 with the default solver and 47.5 s with KLU, where the CI run of revision 1da95ce had spent 28 s a sample. The same deck on the cells of revision 1d73574, with all four cells drawn, took 40.3 s with KLU. The drawn core therefore costs no more a run than the old one (its dummies take about 15 % of a run, and KLU gives back 18 %), while this machine runs the same decks about 1.9 times slower than the one that measured 138.5 CPU-minutes.
+
+Most of a run is spent at the clock edges. Of the 2015 time points of that period, 1468 lie in three clusters of about 0.5 us around the edges of q and clk, most of them steps of 1 to 30 ps across the edges of the kit's logic cells and the load flip-flop, whose timing sets no figure.
+
+## Tried and not kept
+
+The cost is in the step control, so looser truncation-error settings were tried on the whole-circuit decks (oscillator, start-up, disabled and stop) and the model's block decks. On the period above:
+
+| Solver | CPU time | Time points | Frequency | td |
+|---|---|---|---|---|
+| trtol=1, reltol=1e-5 (kept) | 40.3 s | 2015 | 32.9833 kHz | 1.2452 us |
+| trtol=3, reltol=1e-5 | 34.9 s | 1534 | 32.9837 kHz | 1.2450 us |
+| trtol=7, reltol=1e-5 | 30.0 s | 1264 | 32.9844 kHz | 1.2446 us |
+| trtol=7, reltol=2e-5 | 28.5 s | | 32.9854 kHz | 1.2441 us |
+| trtol=7, reltol=3e-5 | 23.0 s | 1004 | 32.9861 kHz | 1.2438 us |
+| trtol=7, reltol=3e-5, chgtol=1e-14 | 12.1 s | 560 | 33.1549 kHz | 1.1644 us |
+
+Neither of the two cheapest safe-looking settings held. With trtol=7 and reltol=3e-5 the extracted view of `signoff/bedro.toml` (`signoff run signoff/bedro.toml -j 8`) lost the stop bench's run with en falling 2 ns before a rising edge of q at ss_cold to 'timestep too small' at 65.85 us, node vdd. With trtol=7 and reltol=1e-5 that run went through, but the mismatch bench run at ss_cold as a check (`signoff sim signoff/bedro.toml stop mismatch startup --corner tt,ss_cold,ff_hot`) lost samples 18, 21 and 30 to 'timestep too small' at node vdd. With trtol=1 samples 18 and 21 ran to the end and sample 30 stopped again, so sample 30 at ss_cold fails with the settings of CI as well. CI runs the mismatch bench at tt only, where all 30 samples and all 200 of `make mismatch200` run. A larger largest step (500 ns and 1 us in place of 100 ns) saved nothing, and the looser charge tolerance moved the frequency by 0.5 %. The decks keep trtol=1 and reltol=1e-5, and the budget stays unmet on this machine, listed in `signoff/pending`.
