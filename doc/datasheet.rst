@@ -15,7 +15,7 @@ capacitors. The start-up logic bedro_ready counts the first edges after reset, r
 gates the clock so that clk shows only whole periods.
 
 Every figure below is tagged with its view and its run. Most come from the CI run of revision
-@CIREV and from the records of revision fd96e33, which simulate the same circuits. Figures of
+2a079c2 and from the records of revision fd96e33, which simulate the same circuits. Figures of
 earlier revisions say so where they stand. "Extracted" means the extracted core, the default view of
 ``signoff/bedro.toml``: bedro_comparator, bedro_mirror, bedro_timing and bedro_bias as extracted from
 their drawn layouts, with bedro_latch and bedro_ready as schematics. "Schematic" means every leaf
@@ -125,7 +125,7 @@ that point and show how far the model holds away from it.
      - 1.490 us
      - 1.052 us
 
-The duty cycle at code 13 is @DUTY on the transistors (osc bench, CI run of @CIREV). The
+The duty cycle at code 13 is 49.96 % at every corner on the transistors (osc bench, CI run of 2a079c2). The
 trim step is about 1.5 % of the period per code, and the span from code 13 is +24.2 to +25.1 %
 (code 0) and -21.0 to -21.5 % (code 31) at 1.2 V and 27 C on the model of every corner, against
 the 18 % that the trim rows require.
@@ -134,7 +134,7 @@ The next table holds the trimmed oscillator from the model sweeps of the same ru
 1.2 V and 27 C, its error, and with that code held the change over 0 to 70 C at 1.2 V, over 1.08 to
 1.32 V at 27 C, and the worst error from 32.768 kHz over the whole grid of supply and temperature.
 The transistor figures beside the model's are those of the trim and line benches in the CI run of
-revision @CIREV (extracted view).
+revision 2a079c2 (extracted view).
 
 .. list-table::
    :header-rows: 1
@@ -144,22 +144,22 @@ revision @CIREV (extracted view).
      - ss_cold
      - ff_hot
    * - Best code at 1.2 V, 27 C (model; trim bench on transistors)
-     - 13; @CODE_TT
-     - 3; @CODE_SS
-     - 28; @CODE_FF
+     - 13; 13
+     - 3; 3
+     - 28; 28
    * - Its error from 32.768 kHz (model; transistors)
-     - +0.72 %; @ERR_TT
-     - -0.47 %; @ERR_SS
-     - +0.22 %; @ERR_FF
+     - +0.72 %; +0.65 %
+     - -0.47 %; -0.44 %
+     - +0.22 %; +0.07 %
    * - Change over 0 to 70 C, 1.2 V (model; transistors, row temperature_drift)
-     - -0.36 %; @DRIFT_TT
-     - -0.26 %; @DRIFT_SS
-     - -0.51 %; @DRIFT_FF
+     - -0.36 %; -0.33 %
+     - -0.26 %; -0.27 %
+     - -0.51 %; -0.45 %
    * - Change over 1.08 to 1.32 V (model at 27 C; transistors at the corner's temperature, row
        supply_drift)
-     - -0.08 %; @LINE_TT
-     - -0.04 %; @LINE_SS
-     - +0.10 %; @LINE_FF
+     - -0.08 %; -0.07 %
+     - -0.04 %; -0.03 %
+     - +0.10 %; +0.12 %
    * - Worst error over 0 to 70 C and 1.08 to 1.32 V (model)
      - +0.85 %
      - -0.80 %
@@ -178,8 +178,11 @@ The untrimmed error at code 13 is split into three parts at each corner's own su
 temperature. The RC part is the change of the ramp R2 C ithr/ichg from its tt value, the delay part
 the change of td from its tt value, and the centring the error of tt itself. The parts multiply to
 the total. The offset part is the spread from the input offsets of the two comparators, each of
-which moves its half period by Vos over the ramp slope. It uses the offset sigma of @OFFSET mV from
-the offset bench (30 samples, extracted, CI run of revision @CIREV). The ramp and td come from the
+which moves its half period by Vos over the ramp slope. It uses 2.90 mV, the largest of three fixed-seed draws of
+30 samples of the offset bench on the extracted cells: 1.50 mV with the seed of CI (CI run of
+revision 2a079c2), and 2.68 and 2.90 mV with seeds 2 and 3 (``signoff sim signoff/bedro.toml offset
+--corner tt --seed N`` on revision 3d695d0). The draws of one seed moved with the dummies that the
+bias cell gained, and 2.44 mV was read on revision 8e80e43 with the same seed. The ramp and td come from the
 model's coefficients (``make model-records``, revision fd96e33), the slope from the threshold over
 the ramp time.
 
@@ -215,15 +218,19 @@ the ramp time.
      - -15.75 %
      - +21.72 %
    * - Offset, 1 sigma
-     - @OFF1_TT
-     - @OFF1_SS
-     - @OFF1_FF
+     - 0.65 %
+     - 0.75 %
+     - 0.54 %
    * - Offset, 3 sigma
-     - @OFF3_TT
-     - @OFF3_SS
-     - @OFF3_FF
+     - 1.96 %
+     - 2.25 %
+     - 1.62 %
 
-@OFFSET_TEXT
+The offset part alone, 0.65 % at tt, and the copy ratio (0.30 % % from row copy_ratio_sigma) add in
+quadrature to 0.71 %, against a frequency sigma of 0.76 % over the 30 samples of the mismatch bench
+(CI run of 2a079c2) and 0.67 % over the 200 samples of ``make mismatch200``. The sum lies above
+the 200-sample figure because it takes the largest of the three offset draws, and it leaves out
+the mismatch of the sinks and of R2, C1 and C2.
 
 Trim at 1.2 V and 27 C removes the RC spread, the delay and the offset of each part together. What
 remains is the quantization of the trim, the drift of the oscillator over supply and temperature,
@@ -251,9 +258,9 @@ hot. That last row assumes an offset constant over temperature, which the model 
      - -0.04 %
      - +0.10 %
    * - Offset share, 3 sigma, 0 C and 70 C
-     - @SHARE_TT
-     - @SHARE_SS
-     - @SHARE_FF
+     - +0.19 %, -0.25 %
+     - +0.19 %, -0.25 %
+     - +0.18 %, -0.27 %
 
 Drift over temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -321,8 +328,8 @@ timing schematic) the split at ff_hot and 70 C read -0.57 % in all: R2 -0.73 %, 
 current +0.76 %, the comparators -0.42 %, the latch +0.05 % and the timing switches -0.20 %. The
 switches are stacks of two now as well, which leaves them -0.08 %. The failure notes
 ``doc/failures/latch-pulldown-leakage.md`` and ``doc/failures/timing-switch-leakage.md`` hold the
-runs. The drift now lies within ±0.5 % at every corner in both views, ff_hot closest at @AIM_FF
-extracted and @AIM_FF_SCH schematic (own row temperature_drift_aim, CI run of @CIREV).
+runs. The drift now lies within ±0.5 % at every corner in both views, ff_hot closest at -0.45 %
+extracted and -0.46 % schematic (own row temperature_drift_aim, CI run of 2a079c2).
 
 Trim procedure
 --------------
@@ -370,20 +377,20 @@ and the first clk edge 6.5 periods after it, and clk shows only whole periods.
      - ss_cold
      - ff_hot
    * - ready rises
-     - @RDY_TT
-     - @RDY_SS
-     - @RDY_FF
+     - 235.0 us
+     - 287.6 us
+     - 185.8 us
    * - First valid clk edge (row startup_time, at most 1000 us)
-     - @EDGE_TT
-     - @EDGE_SS
-     - @EDGE_FF
+     - 265.4 us
+     - 323.8 us
+     - 210.8 us
 
-These come from the startup bench in the CI run of revision @CIREV, extracted view. The run ends
+These come from the startup bench in the CI run of revision 2a079c2, extracted view. The run ends
 9.5 periods after the first clk edge. A valid edge is one after which every period lies within 1 %
 of the settled period, the mean of the last four, and at least eight periods must follow it. In
-that run every period from the first clk edge on lay within @SETTLED of the settled one at every
+that run every period from the first clk edge on lay within 0.002 % of the settled one at every
 corner, so the first clk edge is the valid one. On a 100 us ramp the reference releases the reset
-about @RELEASE after the ramp starts at tt (@RDY_TT less 5.5 periods of @PERIOD_TT).
+about 68 us after the ramp starts at tt (235.0 us less 5.5 periods of 30.3 us).
 
 On a slow ramp the reference and the oscillator start well below the operating range. The slow-ramp
 bench raises the supply from zero to its corner value over 1 ms with en tied to it, and reads the
@@ -452,8 +459,8 @@ with ready high, drops en through 1 kohm with a 1 ns edge 2 ns and 0.2 ns before
 prints the shortest clk high pulse as a share of the q high phase it follows. With en taken directly
 by the gate latch (the logic before this synchroniser) it printed 2.85e-6 at ss_cold: clk pulses of
 0.05 to 0.43 ns reached 0.61 to 1.12 V with en falling 0.155 to 0.245 ns before q
-(``doc/failures/clk-runt-on-disable.md``). With the synchroniser it printed @STOP_SS at ss_cold in the CI
-run of revision @CIREV (extracted view), and 0.999997, 0.999994 and 1.000000 at tt, ss_cold and
+(``doc/failures/clk-runt-on-disable.md``). With the synchroniser it printed 0.999994 at ss_cold in the CI
+run of revision 2a079c2 (extracted view), and 0.999997, 0.999994 and 1.000000 at tt, ss_cold and
 ff_hot in an earlier run at every corner (``signoff sim signoff/bedro.toml stop`` on revision
 be45e8d, before the timing and bias cells were drawn). No transistor run drops en near a falling edge of q, where the synchroniser
 samples; the logic testbench covers that edge.
@@ -462,8 +469,8 @@ The logic testbench drops en 1 us before, 1 ps before, on, 1 ps after and 1 us a
 q, early and late in a clk high phase, before ready and while the reference starts, brings it back
 between the two falling edges of a stop, just after a stop and a half period later, and checks that
 run rises with en on every start. It found no clk pulse shorter than the q phase it follows. Of its
-@LOGIC_CHECKS checks none failed, and no output was unknown after reset (rows logic_bench and logic_reset,
-``logic/logictb.sh`` in the CI run of revision @CIREV, model with the committed tt coefficients).
+6607 checks none failed, and no output was unknown after reset (rows logic_bench and logic_reset,
+``logic/logictb.sh`` in the CI run of revision 2a079c2, model with the committed tt coefficients).
 
 Supply current
 --------------
@@ -473,8 +480,8 @@ records as in the current bench of CI, with the load flip-flop on a supply of it
 run from the steady start, the oscillator stops within two periods, and the current is averaged
 from 180 to 200 us once it has settled within 5 % or 0.1 nA of the 20 us before. All figures come
 from ``signoff sim benches/records.toml current disabled leakage --corner tt,ss_cold,ff_hot`` on
-revision fd96e33, extracted view, and agree with the CI run of revision @CIREV (@IDD_CI uA, and
-@DIS_CI nA). The specification sets 1.2 uA at the typical corner (row
+revision fd96e33, extracted view, and agree with the CI run of revision 2a079c2 (0.688 uA, and
+6.56, 0.94 and 161.3 nA). The specification sets 1.2 uA at the typical corner (row
 supply_current), and the design budgets 10 nA with en low at tt (own row disabled_current, printed
 at every corner by the stretch row disabled_current_corners).
 
@@ -671,7 +678,7 @@ level uses at every corner. The routed block below adds 9 clock buffers, a clock
 repair buffers that the transistor runs do not hold.
 
 ``logic/flow.sh`` runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a
-5 % derate on cell and net delays (flow bench in the CI run of revision @CIREV).
+5 % derate on cell and net delays (flow bench in the CI run of revision 2a079c2).
 
 .. list-table::
    :header-rows: 1

@@ -240,10 +240,12 @@ test or run that covers it.
        edge), a trim search predicted from codes 0, 13 and 31, the model's five transistor runs of
        one period, and one ngspice run a bench at a time with each view on half of the cores.
        No row, corner, sample or view is dropped.
-     - The CI run of revision 1da95ce took 138.5 CPU-minutes and 19 min 7 s on 8 cores. The wall
-       time is met only narrowly: runs of 7cf567d, f5829b5 and 6bb5771, with the same figures, took
-       20 min 2 s, 20 min 9 s and 20 min 26 s and up to 150 CPU-minutes. The README gives the CPU
-       time of each bench.
+     - The CI run of revision 1da95ce took 138.5 CPU-minutes and 19 min 7 s on 8 cores. With the
+       timing and bias cells drawn, the CI run of revision 2a079c2 took 212.9 CPU-minutes and
+       30 min 20 s on 8 cores of a machine that runs the same decks about 1.9 times slower, so both bars
+       are missed there, listed in ``signoff/pending`` (row ci_cpu_minutes). Looser step control
+       stopped runs of the stop and mismatch benches (``doc/failures/ci-cost-drawn-core.md``). The
+       README gives the minutes of each bench.
    * - P2
      - The precision core could not be drawn as planned. R2 is six strips of 980 um and R1 four of
        350 um, C1 and C2 are single plates whose split into units changes their area and perimeter

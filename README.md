@@ -87,50 +87,51 @@ pictures` writes a picture of each drawn cell into `doc/`.
 
 ## Results
 
-The figures below come from the CI runs of revisions 6bb5771 and 1da95ce (`.ci/run` on a clean
-clone, with an empty HOME, on an 8-core machine), which gave the same figures, at the corner named in
-each column. Every figure equals that of the CI run of 5e60d2a, except the supply current, which is
-now averaged over one period (0.6883 against 0.6885 uA). tt is
-1.2 V and 27 C, ss_cold is ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C
-with bcs passives. The trim rows run every process corner at 1.2 V and 27 C, as the specification
-asks.
+The figures below come from the CI run of revision 2a079c2 (`.ci/run` on a clean clone, with an
+empty HOME, on an 8-core machine), at the corner named in each column. Its circuits and benches are
+those of revision f375f07, whose CI run gave the same figures. tt is 1.2 V and 27 C, ss_cold is ss,
+1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim rows
+run every process corner at 1.2 V and 27 C, as the specification asks.
 
-Two views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), bedro_comparator
-and bedro_mirror are their extracted layouts and the other leaves are schematics with their 2 fF
-wire estimates. In the schematic view (`signoff run signoff/bedro.toml -D drawn=`) every leaf is its
-schematic, and the two drawn cells carry no wire estimate. Both views keep the 10 fF estimates of the
-top level. signoff labels every row "met on the schematic" in both runs, because bedro_bias,
-bedro_timing and bedro_latch are schematics in both. Every row was met in both views, every planted
-fault was caught, and both runs ended SIGNOFF PASS with `signoff/pending` empty.
+Two views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), bedro_comparator,
+bedro_mirror, bedro_timing and bedro_bias are their extracted layouts, and bedro_latch and
+bedro_ready are schematics. In the schematic view (`signoff run signoff/bedro.toml -D drawn= -D
+netlist=build/xschem/{cell}.spice`) every leaf is its schematic with its wire estimates. Both views
+keep the 10 fF estimates of the top level. signoff labels every row "met on the schematic" in both
+runs, because bedro_latch is a schematic in both. Every row was met in both views, every planted
+fault was caught, and every configuration ended SIGNOFF PASS. `signoff/pending` holds one row of
+the project's own, the CPU budget of CI (see CPU time).
 
 | Figure (row) | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | -0.13 % | -0.64 % | -0.18 % |
-| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | +0.47 % | +0.02 % | +0.36 % |
-| Best trim code, trim | | both views | 13 | 2 | 28 |
-| Drift over 0 to 70 C with that code, trim (temperature_drift) | ±2 % | extracted core | -0.44 % | -0.29 % | -1.34 % |
-| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.07 % | -0.03 % | +0.08 % |
-| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 23.96 % | 24.11 % | 23.74 % |
-| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.09 % | 21.18 % | 20.98 % |
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.73 kHz | 27.22 kHz | 39.44 kHz |
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | schematic | 32.92 kHz | 27.38 kHz | 39.68 kHz |
-| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.36 kHz | 13.61 kHz | 19.72 kHz |
-| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 50.00 % | 50.00 % | 49.99 % |
-| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.25 us | 1.50 us | 1.17 us |
+| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | +0.65 % | -0.44 % | +0.07 % |
+| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | -0.57 % | -0.47 % | +0.34 % |
+| Best trim code, trim (trim_code_margin, own row) | 2 to 29 | extracted core; schematic | 13; 14 | 3; 3 | 28; 28 |
+| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim, own row at ±0.5 %) | ±2 % | extracted core | -0.33 % | -0.27 % | -0.45 % |
+| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim) | ±2 % | schematic | -0.36 % | -0.31 % | -0.46 % |
+| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.07 % | -0.03 % | +0.12 % |
+| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 24.89 % | 25.16 % | 24.52 % |
+| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.29 % | 21.47 % | 21.07 % |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.98 kHz | 27.59 kHz | 39.89 kHz |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | schematic | 33.07 kHz | 27.67 kHz | 39.99 kHz |
+| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.49 kHz | 13.79 kHz | 19.94 kHz |
+| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 49.96 % | 49.96 % | 49.96 % |
+| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.25 us | 1.49 us | 1.05 us |
 | Rising clk edges of a run, osc (clock_running, own row) | at least 3 | both views | 3 | 3 | 3 |
-| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 33.10 kHz | 27.52 kHz | 39.83 kHz |
+| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 33.42 kHz | 27.92 kHz | 40.36 kHz |
 | Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.688 uA | | |
-| Supply current once en has stopped the oscillator, disabled (disabled_current, own row at tt, printed at every corner) | at most 10 nA at tt | extracted core | 6.68 nA | 0.94 nA | 162.4 nA |
+| Supply current once en has stopped the oscillator, disabled (disabled_current, own row at tt, printed at every corner) | at most 10 nA at tt | extracted core | 6.56 nA | 0.94 nA | 161.3 nA |
 | Shortest clk pulse after en falls near a rising edge of q, share of its q high phase, stop (stop_pulse_share, own row) | at least 0.9 | extracted core | | 0.999994 | |
-| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 256 us | 307 us | 204 us |
-| Rise of ready after the start of the ramp, startup | | extracted core | 225 us | 270 us | 178 us |
-| Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 83 us | 83 us | 79 us |
-| Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.6 nA | 76.7 nA | 128.2 nA |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.80 % | | |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.60 % | | |
-| Model against transistors, worst of five points, model (model_agreement) | ±1 % | extracted core | -0.04 % | +0.01 % | -0.17 % |
-| Model against transistors, worst of five points, model (model_agreement) | ±1 % | schematic | -0.05 % | -0.01 % | -0.19 % |
-| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 2.44 mV | | |
+| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 265 us | 324 us | 211 us |
+| Rise of ready after the start of the ramp, startup | | extracted core | 235 us | 288 us | 186 us |
+| Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 81 us | 67 us | 74 us |
+| Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.6 nA | 76.7 nA | 128.1 nA |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.76 % | | |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.72 % | | |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | extracted core | +0.08 % | +0.08 % | -0.19 % |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | schematic | -0.04 % | +0.01 % | -0.15 % |
+| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 1.50 mV | | |
+| Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | schematic | 2.27 mV | | |
 | Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | extracted core | 0.054 % | 0.058 % | 0.049 % |
 | Comparator open-loop gain in the oscillator's bias, gain (comparator_gain, own row) | at least 40 dB | extracted core | 44.23 dB | 43.99 dB | 43.93 dB |
 | Logic testbench failures and unknown outputs, logictb (logic_bench, logic_reset) | 0 | model | 0 and 0 | | |
@@ -138,20 +139,25 @@ fault was caught, and both runs ended SIGNOFF PASS with `signoff/pending` empty.
 | Detailed-route violations, flow (logic_route) | 0 | routed logic | 0 | | |
 | Comparator alone, open-loop gain, comparator (comparator_alone_gain, own row of bedro_comparator.toml) | at least 40 dB | extracted | 44.23 dB | 43.78 dB | 43.99 dB |
 | Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.30 % | | |
+| vc2 against vc1, ramp time at code 13 with the same 100 nA, timing (ramp_match, own row of bedro_timing.toml) | ±0.3 % | extracted | +0.17 % | +0.15 % | +0.23 % |
+| Reference current of the bias cell alone, biasalone (bias_alone_current, own row of bedro_bias.toml) | 60 to 150 nA | extracted | 96.4 nA | 76.7 nA | 127.7 nA |
 
 The setup slack of 0 ns is time that the gate latch borrows: the synchronised en reaches it 0.83 ns
-after the falling edge of q opens it, against 15258 ns that it could borrow before it closes.
-The schematic view's untrimmed frequencies lie 0.5 to 0.6 % above the extracted ones, because td is
-0.07 to 0.10 us shorter without the extracted wiring. For the same 30 seeds the frequency_sigma of
-the extracted core was 0.69 % before the sinks got a diode of their own (`signoff sim
-signoff/bedro.toml mismatch --corner tt` on revision 89a5638, outside CI) and is 0.80 % after. The
-drift over temperature at ff_hot moved from -1.04 % to -1.34 % with the same change, while td at
-ff_hot grew by 0.1 us. Its split into terms has not been made yet.
+after the falling edge of q opens it, against 15258 ns that it could borrow before it closes. The
+offset sigma of the extracted core is low for its seed: the same bench gives 2.68 and 2.90 mV with
+seeds 2 and 3, and the seed's draws moved when the bias cell gained its dummies (2.44 mV on
+revision 8e80e43). tt lands 0.65 % fast on code 13 in the extracted core and 0.57 % slow on code
+14 in the schematic view, because the schematic carries an estimate of the timing cell's ramp
+wiring rather than its extraction and Cmin is a whole number of plates. The drift over temperature
+is split into its terms in the datasheet. At ff_hot it came from -1.34 % down to -0.45 % once the
+split had found the leakage of the latch's input pull-downs and of the timing switches, both now
+stacks of two devices.
 
-The drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (28
-devices and 6 ports for bedro_comparator, 63 devices and 7 ports for bedro_mirror). Extraction adds
-42.6 fF of wiring to bedro_comparator and 175.9 fF to bedro_mirror. `make rules` counts zero LU.b
-and wide-metal spacing violations in both. Both configurations end SIGNOFF PASS.
+The drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS
+(28 devices and 6 ports for bedro_comparator, 63 and 7 for bedro_mirror, 99 and 14 for
+bedro_timing, 108 and 8 for bedro_bias). Extraction adds 42.6 fF to bedro_comparator, 175.9 fF to bedro_mirror, 1513.8 fF to bedro_timing and
+738.5 fF to bedro_bias of wiring. `make rules` counts zero LU.b and wide-metal
+spacing violations in all four. Each configuration ends SIGNOFF PASS.
 
 ## Comparator sizing
 
@@ -223,7 +229,7 @@ turn a passing item into a failing one.
 | Fault | Configuration | Caught by |
 |---|---|---|
 | latch input pull-downs gated by rst_n instead of reset (`latch_pulldown_polarity.patch`) | bedro | clock_running row: with en high the pull-downs hold r and s low and the oscillator stalls, so the osc bench counts no rising clk edge against the 3 of the row (with the tail references pulled up, the slip no longer moves the disabled current) |
-| switch at the foot of R1 with its gate on vdd (`bias_foot_switch_on.patch`) | bedro | disabled_current row: the 16 M2 units leak through R1 with en low, 19.6 nA at tt |
+| switch at the foot of R1 with its gate on vdd, in the schematic and the layout of bedro_bias alike (`bias_foot_switch_on.patch`) | bedro | disabled_current row: the 16 M2 units leak through R1 with en low, 19.0 nA at tt |
 | comparator substrate ties drawn as N-well ties (`comparator_substrate_ties.patch`) | bedro_comparator | own LU.b count of `layout/rules.py` |
 | trim3 and trim4 swapped where the top level wires the trim bus into bedro_timing (`top_trim_bits_swapped.patch`) | bedro | function_typical row: code 13 runs as code 21, about 11 % slow; the model, whose coefficients come from bedro_timing alone, no longer agrees either |
 | ready raised one edge early, the count compared with 2 (`ready_one_edge_early.patch`) | bedro | logic_bench row: the logic testbench sees ready on the fifth and clk on the sixth rising edge of q |
@@ -231,52 +237,44 @@ turn a passing item into a failing one.
 ## CPU time
 
 The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
-machine with two cores finishes within CI's 120 minutes. On a clean clone of revision 1da95ce with an
-empty HOME on an 8-core machine, it took 138.5 CPU-minutes (8243 s of user and 65 s of system time
-of every process, from `/usr/bin/time -v .ci/run`) and 19 min 7 s of wall time. Both bars are met,
-the wall time only narrowly: three runs just before, of revisions whose benches differ little and
-with the same figures, took 20 min 2 s (7cf567d), 20 min 9 s (f5829b5) and 20 min 26 s (6bb5771) and
-up to 150 CPU-minutes, because the time of one run varies by up to a tenth from one CI run to the
-next. The wall time is the CPU time over the cores: each view keeps its four slots busy for about 17
-minutes, and `make osc`, the build and the drawn cells take the first 1.4 minutes and the faults the
-last minute.
+machine with two cores finishes within CI's 120 minutes. On a clean clone of revision 2a079c2 with
+an empty HOME on this session's 8-core machine it took 212.9 CPU-minutes (12704 s of user and
+72 s of system time of every process, from `/usr/bin/time -v .ci/run`) and 30 min 20 s of wall time.
+Both bars are missed, and the row ci_cpu_minutes of `signoff/pending` says so. The run of revision
+f375f07, with the same circuits and benches, took 261 CPU-minutes and 36 min 27 s.
+
+The machine is slower rather than the circuit dearer. One period of the whole circuit at tt took
+52.5 CPU-seconds here on the cells of revision 8e80e43, whose CI run on another machine had spent
+28 s a sample (138.5 CPU-minutes for the whole run), and 40.3 s on the cells with all four drawn
+leaves, since KLU (`.option klu`) saves 18 % and the extracted dummies cost 15 %. This machine
+therefore runs the same decks about 1.9 times slower. Looser truncation-error settings, which would
+have brought the run near the budget, stopped runs of the stop and mismatch benches with 'timestep
+too small', so the decks keep trtol=1 and reltol=1e-5 (`doc/failures/ci-cost-drawn-core.md`).
 
 Every bench runs one ngspice process at a time, and each view of `signoff/bedro.toml` has half of the
-cores, so no more ngspice runs than cores go at once and a run's wall time is its CPU time. signoff
-starts the runs in the order of the rows, so the longest serial bench, stop, has the first own row.
-The table gives the minutes of each bench and corner of the extracted core in the run of 1da95ce,
-from the times of the files in its run folders, and the totals of both views.
+cores, so no more ngspice runs than cores go at once and a run's wall time is its CPU time. The
+table gives the minutes of ngspice runs of each bench in the run of 2a079c2, from the times of the
+files in its run folders.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Extracted core | Schematic view |
 |---|---|---|---|---|---|---|
-| mismatch, one period, 30 samples | 30 | 13.9 | | | 13.9 | 13.7 |
-| startup, 9.5 periods after the first clk edge | 3 | 4.3 | 4.2 | 4.3 | 12.8 | 12.7 |
-| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.4 | 3.8 | 3.5 | 10.7 | 10.5 |
-| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 2.2 | 2.8 | 2.8 | 7.8 | 7.7 |
-| line, code 13, the search, 1.08 V and 1.32 V | 12 | 1.4 | 2.4 | 1.8 | 5.6 | 5.6 |
-| osc, three rising edges, locked=0 and locked=1 | 6 | 1.6 | 1.8 | 1.7 | 5.1 | 5.1 |
-| stop, four runs | 4 | | 3.4 | | 3.4 | 3.0 |
-| faults, four patched copies | 6 | | | | 3.0 | 2.8 |
-| disabled | 3 | 0.9 | 1.1 | 0.8 | 2.8 | 2.5 |
-| offset, 30 samples | 30 | 1.5 | | | 1.5 | 1.6 |
-| flow | 1 | 0.9 | | | 0.9 | 0.9 |
-| bias, noise, gain, logictb | 10 | 0.3 | 0.3 | 0.3 | 0.9 | 0.9 |
-| current, one period | 1 | 0.5 | | | 0.5 | 0.5 |
-| total of the benches | | | | | 68.8 | 67.4 |
+| mismatch, one period, 30 samples | 30 | 22.8 | | | 22.8 | 21.5 |
+| startup, 9.5 periods after the first clk edge | 3 | 6.8 | 7.0 | 7.0 | 20.8 | 19.2 |
+| model, five transistor runs of one period and 15 block runs a corner | 60 | 5.7 | 5.2 | 5.5 | 16.4 | 15.4 |
+| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 3.5 | 4.5 | 4.1 | 12.1 | 11.4 |
+| line, code 13, the search, 1.08 V and 1.32 V | 12 | 2.2 | 3.3 | 2.9 | 8.4 | 8.4 |
+| osc, three rising edges, locked=0 and locked=1 | 6 | 2.4 | 2.4 | 2.5 | 7.3 | 6.9 |
+| faults, four patched copies | 6 | | | | 4.7 | 4.0 |
+| stop, four runs | 4 | | 4.6 | | 4.6 | 4.7 |
+| disabled | 3 | 1.4 | 1.6 | 1.3 | 4.4 | 3.8 |
+| offset, 30 samples | 30 | 2.3 | | | 2.3 | 2.1 |
+| bias, noise, gain | 9 | 0.6 | 0.6 | 0.4 | 1.7 | 1.3 |
+| current, one period | 1 | 0.6 | | | 0.6 | 0.6 |
+| total of the benches | | | | | 106.1 | 99.3 |
 
-The rest, about 2 CPU-minutes, is `make osc` at the start of the run, the build, the unit tests,
-the own rule check and the configurations of the two drawn cells.
-
-The cost came down from about 240 CPU-minutes on revision e05190d in these steps. Each
-whole-circuit deck stops on its own clk edges (`stop when` in its control section) instead of
-running a fixed time: osc and current end just past the third rising clk edge, and the mismatch,
-trim, line and model runs read one period between two falling edges of clk (`benches/period.sp`).
-The start-up run ends 9.5 periods after the first clk edge instead of at 1.2 ms. The trim search
-takes codes 0, 13 and 31, which the span rows need anyway, predicts the code from them and stops
-once a code lies within half a step of the target. The model bench runs 20 decks a corner instead
-of 86. The charge tolerance chgtol=3e-15 that keeps the mismatch samples running costs about 13 %
-of each whole-circuit run against the default (`doc/failures/timestep-mismatch-sample.md`).
-`benches/cpu_times.sh` measures CPU seconds bench by bench, and was not run on this revision.
+The rest, about 7.5 CPU-minutes, is `make osc` at the start of the run, the build, the unit tests,
+the own rule check and the configurations of the four drawn cells, which ran side by side in
+about a minute. Of those, bedro_timing is the longest, with DRC and extraction of its 216 unit plates.
 
 ## Runs outside CI
 
@@ -308,9 +306,9 @@ time. The split of revision fd96e33 is in the datasheet.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and the xschemrc |
-| spice/ | hand-written top level bedro.spice with its estimated wire loads |
-| layout/ | drawing scripts of bedro_comparator and bedro_mirror, the own rule check and the picture script |
-| benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the trim search, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
+| spice/ | hand-written top level bedro.spice and its estimated wire loads bedro_wires.spice |
+| layout/ | drawing scripts of bedro_comparator, bedro_mirror, bedro_timing and bedro_bias, the own rule check and the picture script |
+| benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the trim search, the drift split, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
 | sizing/ | gm/ID and Early-voltage decks and the comparator sizing script |
 | signoff/ | configurations, the corners of the drawn blocks, the locked limits copy and the pending list |

@@ -24,3 +24,5 @@ The cost is in the step control, so looser truncation-error settings were tried 
 | trtol=7, reltol=3e-5, chgtol=1e-14 | 12.1 s | 560 | 33.1549 kHz | 1.1644 us |
 
 Neither of the two cheapest safe-looking settings held. With trtol=7 and reltol=3e-5 the extracted view of `signoff/bedro.toml` (`signoff run signoff/bedro.toml -j 8`) lost the stop bench's run with en falling 2 ns before a rising edge of q at ss_cold to 'timestep too small' at 65.85 us, node vdd. With trtol=7 and reltol=1e-5 that run went through, but the mismatch bench run at ss_cold as a check (`signoff sim signoff/bedro.toml stop mismatch startup --corner tt,ss_cold,ff_hot`) lost samples 18, 21 and 30 to 'timestep too small' at node vdd. With trtol=1 samples 18 and 21 ran to the end and sample 30 stopped again, so sample 30 at ss_cold fails with the settings of CI as well. CI runs the mismatch bench at tt only, where all 30 samples and all 200 of `make mismatch200` run. A larger largest step (500 ns and 1 us in place of 100 ns) saved nothing, and the looser charge tolerance moved the frequency by 0.5 %. The decks keep trtol=1 and reltol=1e-5, and the budget stays unmet on this machine, listed in `signoff/pending`.
+
+The CI run of revision 2a079c2, whose circuits and benches are those of f375f07, took 212.9 CPU-minutes (12704 s of user and 72 s of system time) and 30 min 20 s, so the time of one run on this machine varies by about a fifth.
