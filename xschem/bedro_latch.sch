@@ -72,7 +72,7 @@ N 220 350 280 350 {}
 C {lab_wire.sym} 250 350 0 0 {name=lrmid sig_type=std_logic lab=rdown_mid}
 C {capa.sym} 280 380 0 0 {name=Cw10 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 280 410 0 1 {name=lrw lab=vss}
-T {pull-downs of two 0.15/0.13 in series: their leak at ff and 70 C subtracts from the comparator's weak output and acts as an offset, and the stack leaks several times less than one 0.15/0.5} 100 460 0 0 0.2 0.2 {}
+T {pull-downs of two 0.15/0.13 in series: their leak at ff and 70 C subtracts from the comparator's weak output and acts as an offset, and the stack cuts that share of the 70 C drift at ff_hot from -0.74 % to +0.05 %} 100 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=Msdown1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 270 0 1 {name=lsd1 lab=s}
 C {lab_pin.sym} 440 300 0 1 {name=lsg1 lab=reset}

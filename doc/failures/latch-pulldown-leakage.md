@@ -19,4 +19,4 @@ The two pull-downs alone account for the whole share of the latch.
 
 ## Fix
 
-Each pull-down is now two 0.15u/0.13u devices in series. The stack leaks several times less than one device, because its middle node rises and turns the upper device's gate negative against its source. The longer single device was no remedy, since the halo of the lv NMOS raises its leakage with length. The same scratch run with the stacks gave 32.775 kHz at 27 C and 32.585 kHz at 70 C (-0.58 %). The trim bench at ff_hot (`signoff sim signoff/bedro.toml trim --corner ff_hot`, revision 709722c, extracted comparator, mirror and bias) gives a drift of -0.57 %, where it gave -1.34 % before, with code 28 and an error of -0.13 %.
+Each pull-down is now two 0.15u/0.13u devices in series. The stack leaks less than one device, because its middle node rises and turns the upper device's gate negative against its source. Its leakage was not measured on its own: for the timing switches' 0.3u/0.13u the stack leaks 2.4 times less at ff and 70 C (`doc/failures/timing-switch-leakage.md`), and here the latch's share of the drift falls from -0.74 % to +0.05 %, as the table of the drift split in the datasheet shows. The longer single device was no remedy, since the halo of the lv NMOS raises its leakage with length. The same scratch run with the stacks gave 32.775 kHz at 27 C and 32.585 kHz at 70 C (-0.58 %). The trim bench at ff_hot (`signoff sim signoff/bedro.toml trim --corner ff_hot`, revision 709722c, extracted comparator, mirror and bias) gives a drift of -0.57 %, where it gave -1.34 % before, with code 28 and an error of -0.13 %.
