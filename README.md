@@ -88,7 +88,8 @@ pictures` writes a picture of each drawn cell into `doc/`.
 ## Results
 
 The figures below come from the CI run of revision 2a079c2 (`.ci/run` on a clean clone, with an
-empty HOME, on an 8-core machine), at the corner named in each column. Its circuits and benches are
+empty HOME, on an 8-core machine), at the corner named in each column, and the run of revision
+bc6dd70 gave the same. Its circuits and benches are
 those of revision f375f07, whose CI run gave the same figures. tt is 1.2 V and 27 C, ss_cold is ss,
 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim rows
 run every process corner at 1.2 V and 27 C, as the specification asks.
@@ -237,9 +238,11 @@ turn a passing item into a failing one.
 ## CPU time
 
 The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
-machine with two cores finishes within CI's 120 minutes. On a clean clone of revision 2a079c2 with
-an empty HOME on this session's 8-core machine it took 212.9 CPU-minutes (12704 s of user and
-72 s of system time of every process, from `/usr/bin/time -v .ci/run`) and 30 min 20 s of wall time.
+machine with two cores finishes within CI's 120 minutes. On a clean clone of revision bc6dd70 with
+an empty HOME on this session's 8-core machine, after `make osc`, it took 204.6 CPU-minutes (12208 s
+of user and 69 s of system time of every process, from `/usr/bin/time .ci/run`) and 28 min 53 s of
+wall time, with the same figures as the run of revision 2a079c2 (212.9 CPU-minutes and 30 min 20 s),
+whose run folders give the table below.
 Both bars are missed, and the row ci_cpu_minutes of `signoff/pending` says so. The run of revision
 f375f07, with the same circuits and benches, took 261 CPU-minutes and 36 min 27 s.
 
