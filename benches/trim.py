@@ -53,20 +53,42 @@ def bench_body(code):
     return body
 
 
-def run_deck(name, title, temp, vdd, body, cells=None):
-    """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
-    it; returns the folder and the exit status of ngspice. cells replaces signoff's netlist of the
-    cells."""
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
+# Looser step control for a first attempt takes about half the time points of the decks' own
+# settings (reltol=1e-5, trtol=1), but it stops a few runs in a hundred with 'timestep too small', so
+# such a run is made again with the deck's own settings. The 1e15 ohm shunts give every node a DC
+# path, the models' noise nodes too, without which one mismatch sample at ss_cold has no operating point.
+FAST_STEPS = ".option reltol=3e-5 trtol=7 rshunt=1e15"
+SOLVER_FAILURES = ("Timestep too small", "Transient solution failed")
+
+
+def ngspice(folder, title, temp, vdd, body, cells, log_name):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"{title}\n")
         handle.write(corner_header(temp, vdd))
         handle.write(f".include {cells or os.environ['SIGNOFF_NETLIST']}\n")
         handle.write(body + "\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
+    with open(os.path.join(folder, log_name), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return folder, status.returncode
+    with open(os.path.join(folder, log_name)) as log:
+        stopped = any(failure in log.read() for failure in SOLVER_FAILURES)
+    return status.returncode, stopped
+
+
+def run_deck(name, title, temp, vdd, body, cells=None):
+    """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
+    it, with FAST_STEPS first and with the deck's own step control when the solver stops; returns
+    the folder and the exit status of ngspice. cells replaces signoff's netlist of the cells."""
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    if body.count("\n.control") != 1:
+        raise MeasurementError(f"the deck of {name} has no single control section")
+    fast = body.replace("\n.control", f"\n{FAST_STEPS}\n.control")
+    status, stopped = ngspice(folder, title, temp, vdd, fast, cells, "fast.log")
+    if status or stopped:
+        status, _ = ngspice(folder, title, temp, vdd, body, cells, "run.log")
+    else:
+        os.replace(os.path.join(folder, "fast.log"), os.path.join(folder, "run.log"))
+    return folder, status
 
 
 def frequency(name, code, temp, vdd, cells=None):
