@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""A whole-circuit deck at the corner and sample of the run, then the measurement of what it wrote."""
+"""A whole-circuit deck at the corner and sample of the run, then the measurement of what it wrote, or
+the figures that the deck prints itself."""
 
 import argparse
 import os
@@ -25,7 +26,7 @@ def deck_parameters(body):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--post", required=True, help="measurement module and its options, run in the run's folder")
+    parser.add_argument("--post", help="measurement module and its options, run in the run's folder")
     options = parser.parse_args()
 
     title, body = project_text(options.deck).split("\n", 1)
@@ -44,9 +45,17 @@ def main():
     if status:
         raise MeasurementError(f"ngspice failed, see {folder}/run.log")
 
-    post = ["python3", "-m"] + shlex.split(options.post)
-    result = subprocess.run(post, cwd=folder, env=dict(os.environ, PYTHONPATH=os.getcwd(), SIGNOFF_DIR=folder))
-    return result.returncode
+    if options.post:
+        post = ["python3", "-m"] + shlex.split(options.post)
+        result = subprocess.run(post, cwd=folder, env=dict(os.environ, PYTHONPATH=os.getcwd(), SIGNOFF_DIR=folder))
+        return result.returncode
+
+    with open(os.path.join(folder, "run.log")) as log:
+        figures = re.findall(r"(?m)^\w+ = \S+$", log.read())
+    if not figures:
+        raise MeasurementError(f"the deck printed no figure, see {folder}/run.log")
+    print("\n".join(figures))
+    return 0
 
 
 if __name__ == "__main__":

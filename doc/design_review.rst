@@ -242,10 +242,13 @@ test or run that covers it.
        No row, corner, sample or view is dropped.
      - The CI run of revision 1da95ce took 138.5 CPU-minutes and 19 min 7 s on 8 cores. With the
        timing and bias cells drawn, the CI run of revision 2a079c2 took 212.9 CPU-minutes and
-       30 min 20 s on 8 cores of a machine that runs the same decks about 1.9 times slower, so both bars
-       are missed there, listed in ``signoff/pending`` (row ci_cpu_minutes). Looser step control
-       stopped runs of the stop and mismatch benches (``doc/failures/ci-cost-drawn-core.md``). The
-       README gives the minutes of each bench.
+       30 min 20 s on 8 cores of a machine that runs the same decks about 1.9 times slower. Looser
+       step control alone stopped runs of the stop, start-up and mismatch benches, so every
+       whole-circuit run now takes it first and runs again with the tight one when the solver
+       stops. The CI run of revision b3cb958 on that machine took 144.0 CPU-minutes and 21 min 53 s,
+       so the CPU bar is met and the wall-time bar is not, listed in ``signoff/pending`` (row
+       ci_wall_minutes) (``doc/failures/ci-cost-drawn-core.md``). The README gives the minutes of
+       each bench.
    * - P2
      - The precision core could not be drawn as planned. R2 is six strips of 980 um and R1 four of
        350 um, C1 and C2 are single plates whose split into units changes their area and perimeter

@@ -101,7 +101,7 @@ netlist=build/xschem/{cell}.spice`) every leaf is its schematic with its wire es
 keep the 10 fF estimates of the top level. signoff labels every row "met on the schematic" in both
 runs, because bedro_latch is a schematic in both. Every row was met in both views, every planted
 fault was caught, and every configuration ended SIGNOFF PASS. `signoff/pending` holds one row of
-the project's own, the CPU budget of CI (see CPU time).
+the project's own, the wall time of CI (see CPU time).
 
 | Figure (row) | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -238,46 +238,46 @@ turn a passing item into a failing one.
 ## CPU time
 
 The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
-machine with two cores finishes within CI's 120 minutes. On a clean clone of revision bc6dd70 with
-an empty HOME on this session's 8-core machine, after `make osc`, it took 204.6 CPU-minutes (12208 s
-of user and 69 s of system time of every process, from `/usr/bin/time .ci/run`) and 28 min 53 s of
-wall time, with the same figures as the run of revision 2a079c2 (212.9 CPU-minutes and 30 min 20 s),
-whose run folders give the table below.
-Both bars are missed, and the row ci_cpu_minutes of `signoff/pending` says so. The run of revision
-f375f07, with the same circuits and benches, took 261 CPU-minutes and 36 min 27 s.
+machine with two cores finishes within CI's 120 minutes. On a clean clone of revision b3cb958 with
+an empty HOME on this session's 8-core machine, after `make osc`, it took 144.0 CPU-minutes (8582 s
+of user and 61 s of system time of every process, from `/usr/bin/time .ci/run`) and 21 min 53 s of
+wall time. The CPU budget is met, and the wall time is not (row ci_wall_minutes of `signoff/pending`).
+The run of revision bc6dd70, with the same circuits and the tight step control on every run, took
+204.6 CPU-minutes and 28 min 53 s on the same machine.
 
-The machine is slower rather than the circuit dearer. One period of the whole circuit at tt took
-52.5 CPU-seconds here on the cells of revision 8e80e43, whose CI run on another machine had spent
-28 s a sample (138.5 CPU-minutes for the whole run), and 40.3 s on the cells with all four drawn
-leaves, since KLU (`.option klu`) saves 18 % and the extracted dummies cost 15 %. This machine
-therefore runs the same decks about 1.9 times slower. Looser truncation-error settings, which would
-have brought the run near the budget, stopped runs of the stop and mismatch benches with 'timestep
-too small', so the decks keep trtol=1 and reltol=1e-5 (`doc/failures/ci-cost-drawn-core.md`).
+Most of a whole-circuit run is spent in steps of a few picoseconds across the edges of the latch,
+the start-up logic and the load flip-flop. Every whole-circuit deck is therefore run first with a
+looser step control (reltol=3e-5, trtol=7, 1e15 ohm node shunts), which takes about half the time
+points, and run again with its own reltol=1e-5 and trtol=1 when ngspice stops with 'timestep too
+small', as a few runs in a hundred do (`benches/trim.py`, `benches/whole.py`). The two settings
+agree within 0.03 % on every figure checked (`doc/failures/ci-cost-drawn-core.md`).
 
 Every bench runs one ngspice process at a time, and each view of `signoff/bedro.toml` has half of the
-cores, so no more ngspice runs than cores go at once and a run's wall time is its CPU time. The
-table gives the minutes of ngspice runs of each bench in the run of 2a079c2, from the times of the
-files in its run folders.
+cores, so no more ngspice runs than cores go at once. The table gives the minutes of ngspice runs of
+each bench in the run of b3cb958, from the times of the files in its run folders, first attempts
+that fell back included. Another job shared the machine for part of that run, so the times of the
+table add up to more than the measured CPU time.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Extracted core | Schematic view |
 |---|---|---|---|---|---|---|
-| mismatch, one period, 30 samples | 30 | 22.8 | | | 22.8 | 21.5 |
-| startup, 9.5 periods after the first clk edge | 3 | 6.8 | 7.0 | 7.0 | 20.8 | 19.2 |
-| model, five transistor runs of one period and 15 block runs a corner | 60 | 5.7 | 5.2 | 5.5 | 16.4 | 15.4 |
-| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 3.5 | 4.5 | 4.1 | 12.1 | 11.4 |
-| line, code 13, the search, 1.08 V and 1.32 V | 12 | 2.2 | 3.3 | 2.9 | 8.4 | 8.4 |
-| osc, three rising edges, locked=0 and locked=1 | 6 | 2.4 | 2.4 | 2.5 | 7.3 | 6.9 |
-| faults, four patched copies | 6 | | | | 4.7 | 4.0 |
-| stop, four runs | 4 | | 4.6 | | 4.6 | 4.7 |
-| disabled | 3 | 1.4 | 1.6 | 1.3 | 4.4 | 3.8 |
-| offset, 30 samples | 30 | 2.3 | | | 2.3 | 2.1 |
-| bias, noise, gain | 9 | 0.6 | 0.6 | 0.4 | 1.7 | 1.3 |
-| current, one period | 1 | 0.6 | | | 0.6 | 0.6 |
-| total of the benches | | | | | 106.1 | 99.3 |
+| startup, 9.5 periods after the first clk edge | 3 | 3.6 | 11.3 | 3.7 | 18.6 | 17.6 |
+| mismatch, one period, 30 samples | 30 | 12.8 | | | 12.8 | 11.6 |
+| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.1 | 3.3 | 3.8 | 10.2 | 8.1 |
+| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 2.4 | 2.9 | 2.8 | 8.1 | 8.0 |
+| line, code 13, the search, 1.08 V and 1.32 V | 12 | 1.5 | 2.3 | 2.6 | 6.4 | 5.9 |
+| osc, three rising edges, locked=0 and locked=1 | 6 | 1.4 | 1.4 | 1.4 | 4.2 | 4.1 |
+| disabled | 3 | 1.3 | 1.3 | 1.1 | 3.8 | 4.3 |
+| stop, four runs | 4 | | 3.5 | | 3.5 | 3.4 |
+| offset, 30 samples | 30 | 1.9 | | | 1.9 | 1.8 |
+| bias, noise, gain | 9 | 0.4 | 0.5 | 0.4 | 1.3 | 1.1 |
+| current, one period | 1 | 0.5 | | | 0.5 | 0.4 |
+| total of the benches | | | | | 71.3 | 66.3 |
 
-The rest, about 7.5 CPU-minutes, is `make osc` at the start of the run, the build, the unit tests,
-the own rule check and the configurations of the four drawn cells, which ran side by side in
-about a minute. Of those, bedro_timing is the longest, with DRC and extraction of its 216 unit plates.
+The start-up run at ss_cold is the longest, because its first attempt stopped after 284 s and the
+run with the tight setting took 395 s more. The disabled bench ran with the tight setting alone in
+that run and has taken the looser one first since. The rest of the CPU time is `make osc` at the
+start of the run, the build, the unit tests, the own rule check, the four planted faults of each
+view and the configurations of the drawn cells, which run side by side.
 
 ## Runs outside CI
 
@@ -311,7 +311,7 @@ time. The split of revision fd96e33 is in the datasheet.
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written top level bedro.spice and its estimated wire loads bedro_wires.spice |
 | layout/ | drawing scripts of bedro_comparator, bedro_mirror, bedro_timing and bedro_bias, the own rule check and the picture script |
-| benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the trim search, the drift split, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
+| benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the runner of the whole-circuit decks with its fallback step control, the trim search, the drift split, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
 | sizing/ | gm/ID and Early-voltage decks and the comparator sizing script |
 | signoff/ | configurations, the corners of the drawn blocks, the locked limits copy and the pending list |

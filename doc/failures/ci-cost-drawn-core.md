@@ -26,3 +26,13 @@ The cost is in the step control, so looser truncation-error settings were tried 
 Neither of the two cheapest safe-looking settings held. With trtol=7 and reltol=3e-5 the extracted view of `signoff/bedro.toml` (`signoff run signoff/bedro.toml -j 8`) lost the stop bench's run with en falling 2 ns before a rising edge of q at ss_cold to 'timestep too small' at 65.85 us, node vdd. With trtol=7 and reltol=1e-5 that run went through, but the mismatch bench run at ss_cold as a check (`signoff sim signoff/bedro.toml stop mismatch startup --corner tt,ss_cold,ff_hot`) lost samples 18, 21 and 30 to 'timestep too small' at node vdd. With trtol=1 samples 18 and 21 ran to the end and sample 30 stopped again, so sample 30 at ss_cold fails with the settings of CI as well. CI runs the mismatch bench at tt only, where all 30 samples and all 200 of `make mismatch200` run. A larger largest step (500 ns and 1 us in place of 100 ns) saved nothing, and the looser charge tolerance moved the frequency by 0.5 %. The decks keep trtol=1 and reltol=1e-5, and the budget stays unmet on this machine, listed in `signoff/pending`.
 
 The CI run of revision 2a079c2, whose circuits and benches are those of f375f07, took 212.9 CPU-minutes (12704 s of user and 72 s of system time) and 30 min 20 s, so the time of one run on this machine varies by about a fifth.
+
+## Fix
+
+The looser step control is kept for a first attempt only. `benches/trim.py` runs every whole-circuit deck with reltol=3e-5, trtol=7 and 1e15 ohm node shunts (rshunt) appended before its control section, and when ngspice stops with 'timestep too small' or 'transient solution failed' it runs the deck again unchanged, with its own reltol=1e-5 and trtol=1. The trim, line, model and stop benches already ran their decks through it, and `benches/whole.py` now runs the osc, current, mismatch, startup and disabled decks the same way, so every whole-circuit run of `signoff/bedro.toml` takes about half the time points unless it fails.
+
+The failures of the looser setting are rare but real. A check of the extracted view on revision 04bcf1b with the looser setting alone (`signoff sim signoff/bedro.toml mismatch stop startup --corner tt,ss_cold,ff_hot --samples 30`, stopped after the mismatch and start-up runs and part of the stop runs) lost mismatch samples 13 at tt and 24 at ss_cold, the start-up run at ss_cold and two stop runs at tt to 'timestep too small', each at node vdd. Every one of them ran to the end when made again with the tight setting. A 1e12 ohm shunt cut the failures but did not end them (one of 23 mismatch samples at ss_cold), and it adds up to about 3 nA to the supply current through the thousands of internal nodes, so the shunt stays at 1e15 ohm (about 3 pA). With the 1e15 ohm shunts mismatch sample 30 at ss_cold, which stopped with the tight setting, has an operating point. Its failure was at the operating point ('transient solution failed', with nan on every node), not at a time step as the section above says, and a noise node of a PSP transistor was reported singular there.
+
+The looser runs agree with the tight ones. At tt on the extracted core, the supply current was 0.68864 uA against 0.68845 uA, the locked start gave 33.423 kHz against 33.421 kHz and the disabled current 6.5598 nA against 6.5596 nA, and the divided clock stayed at exactly half the clock (`signoff sim` of the current, osc and disabled benches on revision b3cb958 and its successor, against runs with the tight setting).
+
+The clean-clone run of revision b3cb958 (empty HOME, after `make osc`, `/usr/bin/time .ci/run`) passed every configuration in 144.0 CPU-minutes (8582 s of user and 61 s of system time) and 21 min 53 s. Eight runs fell back to the tight setting: the start-up runs at ss_cold in both views and at ff_hot in the schematic view, the stop run 2 ns after the edge at ss_cold in both views, the model's code 31 transistor run at ff_hot, mismatch sample 13 at tt and the line run at code 28 and 1.08 V at ff_hot. Their first attempts cost 9.3 CPU-minutes, 5.6 of them in the start-up runs. The wall time stays above 20 minutes, because the longest start-up run with its fallback takes about 11 minutes on one core of the four that each view has.
