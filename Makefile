@@ -39,7 +39,7 @@ build/logic/steady.ic: build/logic/bedro_ready.spice logic/steady.py
 	python3 logic/steady.py $< $(STDCELL_SPICE) $@
 
 # drawn cells, each from its own klayout script
-LAYOUTS := bedro_comparator bedro_mirror bedro_timing bedro_bias
+LAYOUTS := bedro_comparator bedro_mirror bedro_timing bedro_bias bedro_latch
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -50,14 +50,41 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -rd output=$@ -r $<
 	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
-rules: $(GDS)
-	python3 layout/rules.py $(GDS)
+rules: $(GDS) build/gds/bedro.gds
+	python3 layout/rules.py $(GDS) build/gds/bedro.gds
+
+# the macro: the drawn leaves and the logic row's kit cells placed and wired by one script. it stays
+# out of LAYOUTS, which make test loops over
+MACRO_LEAVES := bedro_comparator bedro_mirror bedro_timing bedro_bias bedro_latch
+
+build/gds/bedro.gds: layout/bedro.py $(MACRO_LEAVES:%=build/gds/%.gds) build/logic/bedro_ready.spice
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r layout/bedro.py
+	@test -s $@ || { echo "layout script layout/bedro.py wrote no $@"; exit 1; }
+
+# lvs netlist of the macro: the top without its wire estimates, then every subcircuit under it
+build/lvs/bedro.spice: spice/bedro.spice $(CELLS:%=build/xschem/lvs/%.spice) build/logic/bedro_ready.spice
+	@mkdir -p $(@D)
+	sed '/^xwires /d' spice/bedro.spice > $@
+	cat $(CELLS:%=build/xschem/lvs/%.spice) build/logic/bedro_ready.spice >> $@
+
+.PHONY: macro
+macro: build/gds/bedro.gds build/lvs/bedro.spice build/lef/bedro.lef
 
 # pictures of the drawn cells for the documents, committed
 pictures: $(LAYOUTS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py
+
+doc/bedro.png: build/gds/bedro.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=1400 -r layout/picture.py
+
+# abstracts for the level above, built and never committed
+# LEF_PINS takes the place of the bedro pin table for a leaf (--pin out:output:Metal3 and so on)
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	@mkdir -p $(@D)
+	python3 layout/lef.py $(LEF_PINS) $< $@
 
 clean:
 	rm -rf build
@@ -79,17 +106,17 @@ osc: netlists layout
 unit:
 	python3 -m pytest -q tests
 
-# drawn blocks side by side on a quarter of the cores each, then the whole oscillator on their
-# extracted netlists and on the schematics side by side, each on half of the cores, so that no more
-# ngspice runs than cores go at once
-DRAWN_JOBS := $(shell echo $$(( ($(JOBS) + 3) / 4 )))
+# drawn blocks and the macro side by side on a sixth of the cores each, then the whole oscillator on
+# their extracted netlists and on the schematics side by side, each on half of the cores, so that no
+# more ngspice runs than cores go at once
+DRAWN_JOBS := $(shell echo $$(( $(JOBS) / 6 > 0 ? $(JOBS) / 6 : 1 )))
 
-test: netlists layout gmid rules unit
-	pids=; for cell in $(LAYOUTS); do \
+test: netlists layout gmid rules unit macro
+	pids=; for cell in $(LAYOUTS) bedro_macro; do \
 		signoff run signoff/$$cell.toml -j $(DRAWN_JOBS) > build/signoff_$$cell.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for cell in $(LAYOUTS); do cat build/signoff_$$cell.log; done; \
+	for cell in $(LAYOUTS) bedro_macro; do cat build/signoff_$$cell.log; done; \
 	test $$status -eq 0
 	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
 	signoff run signoff/bedro.toml $(SCHEMATIC_VIEW) -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \

@@ -548,10 +548,9 @@ switches have their wells on ichg. The ss_cold and ff_hot columns are held to no
 Area
 ----
 
-The comparator, the mirror, the timing cell and the bias cell are drawn (``make layout``), and
-their areas are those of their GDS. The latch has no layout yet and is estimated at 2.5 times its
-gate area, as the first drawn mirror came out at 2.3 times. The start-up logic is counted at its
-cell area over a placement density of 0.6.
+The comparator, the mirror, the timing cell, the bias cell and the latch are drawn (``make
+layout``), and their areas are those of their GDS. The start-up logic is counted at its cell area
+over a placement density of 0.6.
 
 .. list-table::
    :header-rows: 1
@@ -572,14 +571,14 @@ cell area over a placement density of 0.6.
      - drawn, 114.62 x 44.98 um
      - 5156 um2
    * - bedro_latch
-     - estimate
-     - 200 um2
+     - drawn, 23.57 x 6.55 um
+     - 154 um2
    * - bedro_ready
      - 493.5 um2 of kit cells after synthesis
      - 823 um2
    * - Sum
      - 
-     - 37723 um2
+     - 37677 um2
    * - Macro, with 25 % for top-level wiring, the supply ring and pins
      - estimate
      - 0.047 mm2 (about 217 x 217 um)

@@ -5,8 +5,9 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 800
-MAX_HEIGHT = 900
+# a macro is drawn wider than a leaf, with -rd width=
+WIDTH = int(globals().get("width", 800))
+MAX_HEIGHT = max(900, WIDTH)
 
 
 # klayout exits 0 on SystemExit with a message, so print it and exit with a code

@@ -3,6 +3,7 @@
 
 * reference and copies
 xbias vdd vss run vbp vbn bias_ok ibias1 ibias2 bedro_bias
+* the mirror's ithr port is on vth: the threshold copy flows into r2 inside the timing cell
 xmirror vdd vss vbp vth ichg ibias1 ibias2 bedro_mirror
 
 * ramps, threshold and trim

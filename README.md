@@ -45,12 +45,12 @@ run ┘    └ bias_ok ─► rst_n = run · bias_ok ─────────
 | bedro_mirror | xschem, drawn | the ithr and ichg copies, each 180 um2 of series stacks in a common-centroid row with dummies, a copy of I/2 into an NMOS diode of its own in moderate inversion, and the two NMOS sinks for the comparators' tails, matched copies of that diode drawn common-centroid with it |
 | bedro_comparator | xschem, drawn | symmetrical single-stage OTA M1 to M10 with a PMOS input pair, used twice |
 | bedro_timing | xschem, drawn | R2 (3 Mohm of rppd in 55 pieces) with 2 pF on vth, C1 and C2 of 7u x 7u cap_cmim unit plates (45 fixed and 1 to 16 a trim bit) in a common-centroid array, steering and discharge switches |
-| bedro_latch | xschem | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs of two devices in series in reset, buffers for q, its inverse and the latch clock |
+| bedro_latch | xschem, drawn | NOR SR latch with long-channel inputs, reset by rst_n = run and bias_ok, input pull-downs of two devices in series in reset, buffers for q, its inverse and the latch clock; the s gate repeats the r gate's reset devices with their gates on vss, and an inverter on latch_qb matches the first buffer stage on latch_q, so both gates are alike |
 | bedro_ready | SystemVerilog, kit cells | start-up logic: two-stage reset synchroniser, four counted edges, ready, a two-stage synchroniser of en on the falling edge of q, a clock gate of a latch and an AND gate, and run = en or the gate, synthesised by Yosys to 23 kit cells for the transistor-level top and taken through the stock OpenROAD flow |
 | bedro | SPICE | hand-written top level, with 10 fF of estimated wire on every net between leaves in a subcircuit of its own, bedro_wires (`spice/bedro_wires.spice`) |
 
-The schematics of the comparator, the mirror and the latch were first typed out by a short script
-and are edited as the source since then. Those of the bias and timing cells are drawn with wires.
+The schematics of the comparator and the mirror were first typed out by a short script and are
+edited as the source since then. Those of the bias, timing and latch cells are drawn with wires.
 Every internal net of every leaf carries an estimated wire load of 2 fF, and the ramps vc1 and vc2
 carry 270 fF more, the wiring that the drawn timing cell adds at every code. Each estimate is a
 capa instance with the attribute lvs_ignore=open, so the Makefile netlists each schematic twice:
@@ -62,9 +62,9 @@ is not drawn yet, and an LVS netlist of the top leaves bedro_wires out.
 
 ## Layout
 
-bedro_comparator, bedro_mirror, bedro_timing and bedro_bias are drawn by one short KLayout script
-each (`layout/bedro_comparator.py`, `layout/bedro_mirror.py`, `layout/bedro_timing.py`,
-`layout/bedro_bias.py`), which places the kit's PCells one at a time and types the wiring as
+bedro_comparator, bedro_mirror, bedro_timing, bedro_bias and bedro_latch are drawn by one short
+KLayout script each (`layout/bedro_comparator.py`, `layout/bedro_mirror.py`, `layout/bedro_timing.py`,
+`layout/bedro_bias.py`, `layout/bedro_latch.py`), which places the kit's PCells one at a time and types the wiring as
 rectangles and vias. `make layout` writes the GDS into `build/gds/`.
 
 | Cell | Size | Rows |
@@ -73,17 +73,72 @@ rectangles and vias. `make layout` writes the GDS into `build/gds/`.
 | bedro_mirror | 38.66 um x 68.23 um | copies d a b c b a d (a is ithr, b is ichg, c the I/2 feeder of the sink diode, d a dummy stack), each a stack of three 3u/10u, and the sink diode r and the sinks 1 and 2 as folded stacks of six 1u/10u in the order r 1 2 2 1 r between dummy rows, with a vss shield between the sink buses |
 | bedro_timing | 165.48 um x 167.10 um | an array of 10 by 16 unit plates in a ring of dummies, each row one side (vc1 on rows 0 to 2, 9 to 11, 13 and 14, vc2 on the rest, so both sides share a centroid), each trim bit one group at a row end next to its switches, every NMOS switch a stack of two, R2 as 55 rppd pieces in a row with a dummy at each end beside the array, the vth capacitor above R2, the steering and discharge switches below the array |
 | bedro_bias | 114.62 um x 44.98 um | three columns: the NMOS pair as an array of 5 by 8 with M1 at the centre of M2's sixteen units and a ring of 22 dummies, below the detector rows; the PMOS mirror row d 1a 2a 2b 1b d with the start-up capacitor and the detector chains; R1 as four folded pieces between two dummy pieces |
+| bedro_latch | 23.57 um x 6.55 um | one NMOS row under one PMOS row, each gate shared by the pair above it: the reset nand and the rst_n and rstb inverters, then the r pull-downs, the r gate, the first buffer stage, its twin on latch_qb, the s gate and the s pull-downs mirrored about the middle, then the q, clk and qn drivers; Metal2 tracks in the channel between the rows and one over the PMOS row, a substrate tie below and a well tie above |
 
 Each drawn cell has a configuration of its own (`signoff/bedro_comparator.toml`,
-`signoff/bedro_mirror.toml`, `signoff/bedro_timing.toml`, `signoff/bedro_bias.toml`), which runs
+`signoff/bedro_mirror.toml`, `signoff/bedro_timing.toml`, `signoff/bedro_bias.toml`,
+`signoff/bedro_latch.toml`), which runs
 the kit's KLayout DRC, LVS, extraction and one row on the block alone: the open-loop gain of the
 comparator with a 50 nA bias (`benches/comparator_alone.sp`), the sigma of ichg/ithr over 30
 samples (`benches/mirror_match.sp`), the match of the vc1 and vc2 ramps at code 13 with the same
-100 nA (`benches/timing_alone.sp`), and the reference current of the bias cell alone into one copy
-of I (`benches/bias_alone.sp`). `make rules` measures two of the kit's rules on every GDS file with
+100 nA (`benches/timing_alone.sp`), the reference current of the bias cell alone into one copy
+of I (`benches/bias_alone.sp`), and the larger of the latch's delays from r to q and from s to q
+(`benches/latch_alone.sp`). `make rules` measures two of the kit's rules on every GDS file with
 the project's own script, `layout/rules.py`: LU.b (every part of an N+ area outside an N-well within
 20 um of a substrate tie) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2. `make
 pictures` writes a picture of each drawn cell into `doc/`.
+
+The macro bedro is assembled by `layout/bedro.py`, which places the five drawn leaves as cell
+instances (the comparator twice) and the 23 kit cells of bedro_ready in one row, and wires them with
+straight metal and vias typed in the script. Every leaf pin is read from the leaf's GDS labels. `make macro` writes the layout and
+its LVS netlist `build/lvs/bedro.spice`, which is the top of `spice/bedro.spice` without its wire
+estimates followed by the leaves' LVS netlists and the kit-cell netlist of bedro_ready. The macro
+measures 220.96 x 200.50 um (44,302 um2), which is 4,302 um2 or 10.8 % over the 40,000 um2 planned.
+The leaves and the row alone take about 37,350 um2, and the rest is the ring, the wiring bands and
+an empty corner under R2 beside the mirror. `make doc/bedro.png` draws it.
+
+| Instance | Cell | Orientation | Lower left (um) |
+|---|---|---|---|
+| xtiming | bedro_timing | as drawn | 4.00, 28.40 |
+| xcmpa | bedro_comparator | on its side, inputs at the left end | 6.02, 10.22 |
+| xcmpb | bedro_comparator | on its side, mirror image of xcmpa, inputs at the right end | 78.85, 10.22 |
+| xlatch | bedro_latch | mirrored left to right, between the comparators | 53.57, 13.70 |
+| xready | 23 kit cells | one row 130.56 um long, mirrored top to bottom | 5.00, 3.10 |
+| xmirror | bedro_mirror | as drawn | 170.98, 4.00 |
+| xbias | bedro_bias | turned a quarter anticlockwise, above the mirror | 170.98, 73.73 |
+
+vth leaves the top of R2 on TopMetal2, comes down over R2 and runs along the bottom of the timing
+cell to the inverting inputs and to the mirror's ithr line. vc1 and vc2 come straight down on
+TopMetal1 from their buses at the bottom of the timing cell onto the non-inverting inputs. A Metal5
+sheet at vss lies under all three wherever they pass over the trim lines, the steering switches and
+the wiring between the timing cell and the comparators. The nets of the logic row run on Metal3
+tracks over its cells. Power enters on two loops of Metal1 to Metal4, vss outside over a substrate
+tie and vdd inside. Lines cross the loops on Metal2 or Metal3 through gaps in those two layers,
+while Metal1 and Metal4 go on.
+
+| Pin | Layer | Edge | Position (um) |
+|---|---|---|---|
+| vss | Metal3, 8 um strap | bottom | x 144.56 to 152.56 |
+| vdd | Metal3, 8 um strap | bottom | x 155.56 to 163.56 |
+| clk | Metal3 | left | y 3.70 |
+| en | Metal3 | left | y 4.20 |
+| ready | Metal3 | left | y 4.70 |
+| trim0 to trim4 | Metal2 | left | y 27.60, 27.00, 26.40, 25.80 and 25.20 |
+
+The left edge between ready and trim4 is free for one more input. `signoff/bedro_macro.toml` runs
+the kit's DRC, LVS and extraction on the macro and one row on the extracted macro alone, the
+untrimmed frequency at code 13 from the one-period deck `benches/period.sp`, which must lie within
+30 % of 32.768 kHz at every corner. It ends SIGNOFF PASS in about 2 minutes on two cores. LVS
+matches 670 devices and 10 ports, and extraction adds 3,441 fF of wiring. In the extracted macro
+vth couples 0.09 fF in all to switching nets, and vc1 and vc2 1.13 fF each, nearly all of it inside
+the timing cell to the trim lines and the gates of the steering switches. `make macro` is not part
+of `make test`.
+
+| Corner | Untrimmed frequency at code 13, extracted macro (kHz) |
+|---|---|
+| tt | 33.35 |
+| ss_cold | 27.91 |
+| ff_hot | 40.28 |
 
 ## Results
 
@@ -234,6 +289,7 @@ turn a passing item into a failing one.
 | comparator substrate ties drawn as N-well ties (`comparator_substrate_ties.patch`) | bedro_comparator | own LU.b count of `layout/rules.py` |
 | trim3 and trim4 swapped where the top level wires the trim bus into bedro_timing (`top_trim_bits_swapped.patch`) | bedro | function_typical row: code 13 runs as code 21, about 11 % slow; the model, whose coefficients come from bedro_timing alone, no longer agrees either |
 | ready raised one edge early, the count compared with 2 (`ready_one_edge_early.patch`) | bedro | logic_bench row: the logic testbench sees ready on the fifth and clk on the sixth rising edge of q |
+| vth stack onto the mirror's threshold copy without its via2 (`macro_ithr_via_missing.patch`) | bedro_macro | lvs: the mirror's ithr line is left apart from vth |
 
 ## CPU time
 
@@ -310,7 +366,7 @@ time. The split of revision fd96e33 is in the datasheet.
 |---|---|
 | xschem/ | leaf schematics and the xschemrc |
 | spice/ | hand-written top level bedro.spice and its estimated wire loads bedro_wires.spice |
-| layout/ | drawing scripts of bedro_comparator, bedro_mirror, bedro_timing and bedro_bias, the own rule check and the picture script |
+| layout/ | drawing scripts of bedro_comparator, bedro_mirror, bedro_timing, bedro_bias and bedro_latch, the assembly script of the macro `bedro.py`, the LEF writer `lef.py`, the own rule check and the picture script |
 | benches/ | ngspice decks and their shared fixtures (the whole circuit from its steady start in `oscillator.sp`, one period in `period.sp`, the disabled state in `stopped.sp`), the runner of the whole-circuit decks with its fallback step control, the trim search, the drift split, the stop bench, the writer of the top level with supply ammeters for the leakage records, the CPU-time script and the configurations of the runs kept out of CI |
 | meas/ | measurement code used by the benches |
 | sizing/ | gm/ID and Early-voltage decks and the comparator sizing script |
