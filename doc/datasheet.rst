@@ -15,13 +15,62 @@ capacitors. The start-up logic bedro_ready counts the first edges after reset, r
 gates the clock so that clk shows only whole periods.
 
 Every figure below is tagged with its view and its run. Most come from the CI run of revision
-2a079c2 and from the records of revision fd96e33, which simulate the same circuits. Figures of
-earlier revisions say so where they stand. "Extracted" means the extracted core, the default view of
-``signoff/bedro.toml``: bedro_comparator, bedro_mirror, bedro_timing and bedro_bias as extracted from
-their drawn layouts, with bedro_latch and bedro_ready as schematics. "Schematic" means every leaf
-as its schematic with its estimated wire loads. "Model" means the real-number model
-``model/bedro.sv`` with coefficients from block simulations at the named corner. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives).
+2a079c2 and from the records of revision fd96e33, in which bedro_latch was still a schematic.
+Figures of earlier revisions say so where they stand. "Extracted" means the extracted core, the
+default view of ``signoff/bedro.toml``, with the leaves as extracted from their drawn layouts and the
+top level's 10 fF wire estimates; in those runs bedro_latch and bedro_ready were schematics.
+"Schematic" means every leaf as its schematic with its estimated wire loads. "Model" means the
+real-number model ``model/bedro.sv`` with coefficients from block simulations at the named corner.
+"Extracted macro" means the whole drawn macro with its top-level wiring
+(``signoff/bedro_macro.toml``). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives).
+
+With the latch drawn and extracted as well (CI run of revision dc1da45), td grew by about 60 ns and
+the frequency at code 13 fell by about 0.4 %. The records below were not made again on that
+revision. Its main figures, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Frequency at code 13
+     - 32.85 kHz
+     - 27.46 kHz
+     - 39.75 kHz
+   * - td at code 13
+     - 1.31 us
+     - 1.57 us
+     - 1.10 us
+   * - Best code and its error at 1.2 V and 27 C
+     - 13, +0.26 %
+     - 3, -0.88 %
+     - 28, -0.27 %
+   * - Drift over 0 to 70 C with that code
+     - -0.29 %
+     - -0.23 %
+     - -0.41 %
+   * - Drift over 1.08 to 1.32 V
+     - -0.08 %
+     - -0.03 %
+     - +0.13 %
+   * - Model against transistors, worst of five points
+     - +0.07 %
+     - +0.08 %
+     - -0.21 %
+   * - First valid clk edge after a 100 us supply ramp
+     - 266 us
+     - 325 us
+     - 211 us
+   * - Supply current
+     - 0.698 uA
+     -
+     -
+
+ss_cold falls between codes 2 and 3, whose step is 1.8 % at that end of the trim, so its best
+error is near the half step. The frequency sigma over 30 samples at tt is 0.76 % extracted and 0.73 %
+schematic.
 
 Pins
 ----
@@ -548,51 +597,147 @@ switches have their wells on ichg. The ss_cold and ff_hot columns are held to no
 Area
 ----
 
-The comparator, the mirror, the timing cell, the bias cell and the latch are drawn (``make
-layout``), and their areas are those of their GDS. The start-up logic is counted at its cell area
-over a placement density of 0.6.
+Every leaf is drawn (``make layout``), and the macro bedro is assembled from them by
+``layout/bedro.py`` (``make macro``). The areas below are those of the GDS files.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Source
+     - Size
      - Area
    * - bedro_comparator (two placed)
-     - drawn, 13.68 x 45.83 um
+     - 13.68 x 45.83 um
      - 2 x 627 um2
    * - bedro_mirror
-     - drawn, 38.66 x 68.23 um
+     - 38.66 x 68.23 um
      - 2638 um2
    * - bedro_timing
-     - drawn, 165.48 x 167.10 um
+     - 165.48 x 167.10 um
      - 27652 um2
    * - bedro_bias
-     - drawn, 114.62 x 44.98 um
+     - 114.62 x 44.98 um
      - 5156 um2
    * - bedro_latch
-     - drawn, 23.57 x 6.55 um
+     - 23.57 x 6.55 um
      - 154 um2
-   * - bedro_ready
-     - 493.5 um2 of kit cells after synthesis
-     - 823 um2
-   * - Sum
-     - 
-     - 37677 um2
-   * - Macro, with 25 % for top-level wiring, the supply ring and pins
-     - estimate
-     - 0.047 mm2 (about 217 x 217 um)
+   * - bedro_ready, 23 kit cells in one row
+     - 130.56 x 3.78 um
+     - 494 um2
+   * - Sum of the leaves
+     -
+     - 37348 um2
+   * - Macro bedro, with its supply ring and wiring
+     - 220.96 x 200.50 um
+     - 44302 um2
 
-The timing cell takes three quarters of the sum. Its array of 216 plates of 7u x 7u, 152 of them
-in C1 and C2 and 64 in the ring of dummies and the spares, is about 15,600 um2, and R2's 55 pieces
-with the vth capacitor most of the rest. It came out at 1.7 times the plan's 16,000 um2 because the
-plates are spaced for their top-plate vias and the trim switches sit in channels beside the array.
-The bias cell is 1.4 times its plan of 3,600 um2, set by R1's height and the 42 um chains of the
-detector. The macro estimate therefore lies above the 0.04 mm2 that the plan gives the macro, and
-the macro's own layout must take the difference out of the timing array's pitch and ring. The
-stock OpenROAD flow places and routes bedro_ready on its own in a die of 100.8 x 100.8 um, because
-the platform's power grid needs a core at least 54 um wide. That block is a check of the logic's
-timing and routing, not its placement in the macro.
+The macro is 10.8 % larger than the 0.04 mm2 of the plan, and ``signoff/pending`` lists it
+(row macro_area). The timing cell takes three quarters of the leaves' area. Its array of 216
+plates of 7u x 7u, 152 of them in C1 and C2 and 64 in the ring of dummies and the spares, is about
+15,600 um2, and R2's 55 pieces with the vth capacitor most of the rest. It came out at 1.7 times
+the plan's 16,000 um2 because the plates are spaced for their top-plate vias and the trim switches
+sit in channels beside the array. The rest of the macro is the supply ring, the wiring band between
+the timing cell and the comparators, the logic row's tracks and an empty corner of about 46 x 24 um
+beside the mirror. The stock OpenROAD flow places and routes bedro_ready on its own in a die of
+100.8 x 100.8 um, because the platform's power grid needs a core at least 54 um wide. That block
+is a check of the logic's timing and routing, not its placement in the macro.
+
+Macro
+-----
+
+.. image:: bedro.png
+   :width: 100 %
+
+The timing cell sits at the top left with R2 and the vth capacitor at its right. The comparators
+lie on their sides in a band under it, with the latch between them, and the logic row runs along
+the bottom edge. The mirror and, above it, the bias cell form a column on the right. vth leaves R2
+on TopMetal2, and vc1 and vc2 come down from the timing cell on TopMetal1 onto the comparators'
+inputs, each over a Metal5 sheet at vss wherever it crosses the trim lines, the switches or the
+wiring between the timing cell and the comparators. In the extracted macro vth couples 0.09 fF in
+all to switching nets, and vc1 and vc2 1.13 fF each, nearly all of it inside the timing cell.
+
+The pins lie on the left and bottom edges. A signal pin is a line of its metal that starts at the
+edge and runs into the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Edge
+     - Position
+   * - vss
+     - ground
+     - Metal3, 8 um strap
+     - bottom
+     - x 144.56 to 152.56 um
+   * - vdd
+     - supply
+     - Metal3, 8 um strap
+     - bottom
+     - x 155.56 to 163.56 um
+   * - clk
+     - output
+     - Metal3, 0.2 um
+     - left
+     - y 3.6 to 3.8 um
+   * - en
+     - input
+     - Metal3, 0.2 um
+     - left
+     - y 4.1 to 4.3 um
+   * - ready
+     - output
+     - Metal3, 0.2 um
+     - left
+     - y 4.6 to 4.8 um
+   * - trim0 to trim4
+     - input
+     - Metal2, 0.2 um
+     - left
+     - y 27.6, 27.0, 26.4, 25.8 and 25.2 um
+
+``make macro`` writes the GDS (``build/gds/bedro.gds``), the LVS netlist of the top without its
+wire estimates (``build/lvs/bedro.spice``) and a LEF abstract of class BLOCK
+(``build/lef/bedro.lef``, by ``layout/lef.py``), in which every pin is the metal under its label
+and all other metal from Metal1 to TopMetal2 is an obstruction. The macro's origin is its lower
+left corner. ``signoff/bedro_macro.toml`` checks its DRC, its LVS (670 devices and 10 ports) and
+its LEF.
+
+The macro carries its own supply ring of Metal1 to Metal4, vss outside over a substrate tie and vdd
+inside, and its own substrate and well ties, so the SoC adds no tap inside the outline. vdd and vss
+are joined to the SoC's supply straps at the two Metal3 straps of the bottom edge. The oscillator
+draws under a microampere, so the straps are sized for a low-resistance joint rather than for
+current. The supply should be quiet, because the frequency moves by up to 1 % over the supply
+range.
+
+Nothing of the SoC may be routed over the macro on any layer. vth, vc1 and vc2 are high-impedance
+nodes charged by 100 nA, and the LEF obstructs only the drawn metal, which leaves gaps over the
+array and R2 on the upper layers. The floorplan must therefore put a routing blockage of the whole
+outline on Metal1 to TopMetal2, and keep clock trees and fast buses off the outline's edge next to
+the timing cell.
+
+The extracted macro alone, at code 13, untrimmed (row macro_frequency of
+``signoff/bedro_macro.toml``, within 30 % of 32.768 kHz, CI run of revision dc1da45):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Frequency, extracted macro
+     - 33.35 kHz
+     - 27.91 kHz
+     - 40.28 kHz
+
+These lie about 1.5 % above the extracted core of ``signoff/bedro.toml`` at the same code, whose
+top level still carries the 10 fF estimates of ``spice/bedro_wires.spice``. The drawn r and s are
+shorter than that estimate, and the comparators' weak outputs charge them faster, so td is about
+0.2 us shorter in the macro (1.08 against 1.31 us at tt). The trim codes and error figures of this
+datasheet come from the extracted core with the estimates.
 
 Model
 -----

@@ -264,7 +264,10 @@ test or run that covers it.
        ``signoff/bedro_bias.toml`` (bias_alone_current). Rows trim_accuracy, trim_span_up,
        trim_span_down and trim_code_margin (best code 2 to 29) in both views of
        ``signoff/bedro.toml``. ``doc/failures/timing-extracted-capacitance.md`` has the first
-       arrangement, whose off bits kept 7 to 9 % of their capacitance.
+       arrangement, whose off bits kept 7 to 9 % of their capacitance. The logic's 23 kit cells
+       are placed in one row by ``layout/bedro.py``, and ``signoff/bedro_macro.toml`` checks DRC,
+       LVS and the LEF of the macro and its own row macro_frequency. The macro measures 44,302 um2,
+       over the 0.04 mm2 of the fix, and is listed in ``signoff/pending`` (row macro_area).
    * - P3
      - LVS refuses the ideal 10 fF estimates of the top level, and a drawn leaf lost its estimates
        in the schematic view.
@@ -274,7 +277,8 @@ test or run that covers it.
        without them. Drawn cells are matched against the second and simulated as extracted. The top
        level's estimates are the subcircuit bedro_wires, which an LVS netlist of the top leaves out.
      - The schematic view of CI (``-D drawn= -D netlist=build/xschem/{cell}.spice``) simulates every
-       leaf with its estimates. The four drawn cells pass LVS against the netlists without them.
+       leaf with its estimates. The five drawn cells pass LVS against the netlists without them, and
+       the macro against ``build/lvs/bedro.spice``, the top without bedro_wires.
    * - P5
      - The drift aim was pinned on the wrong term: at ff_hot with code 28 the resistor alone gives
        about -0.8 % at 70 C, so stacked switches alone cannot reach 0.5 %.

@@ -90,9 +90,11 @@ pictures` writes a picture of each drawn cell into `doc/`.
 
 The macro bedro is assembled by `layout/bedro.py`, which places the five drawn leaves as cell
 instances (the comparator twice) and the 23 kit cells of bedro_ready in one row, and wires them with
-straight metal and vias typed in the script. Every leaf pin is read from the leaf's GDS labels. `make macro` writes the layout and
-its LVS netlist `build/lvs/bedro.spice`, which is the top of `spice/bedro.spice` without its wire
-estimates followed by the leaves' LVS netlists and the kit-cell netlist of bedro_ready. The macro
+straight metal and vias typed in the script. Every leaf pin is read from the leaf's GDS labels.
+`make macro` writes the layout, its LVS netlist `build/lvs/bedro.spice`, which is the top of
+`spice/bedro.spice` without its wire estimates followed by the leaves' LVS netlists and the
+kit-cell netlist of bedro_ready, and its LEF abstract `build/lef/bedro.lef` (`layout/lef.py`). The
+datasheet gives the pins and the rules for placing the macro. The macro
 measures 220.96 x 200.50 um (44,302 um2), which is 4,302 um2 or 10.8 % over the 40,000 um2 planned.
 The leaves and the row alone take about 37,350 um2, and the rest is the ring, the wiring bands and
 an empty corner under R2 beside the mirror. `make doc/bedro.png` draws it.
@@ -128,11 +130,10 @@ while Metal1 and Metal4 go on.
 The left edge between ready and trim4 is free for one more input. `signoff/bedro_macro.toml` runs
 the kit's DRC, LVS and extraction on the macro and one row on the extracted macro alone, the
 untrimmed frequency at code 13 from the one-period deck `benches/period.sp`, which must lie within
-30 % of 32.768 kHz at every corner. It ends SIGNOFF PASS in about 2 minutes on two cores. LVS
-matches 670 devices and 10 ports, and extraction adds 3,441 fF of wiring. In the extracted macro
+30 % of 32.768 kHz at every corner, and the LEF check. `make test` runs it beside the leaves'
+configurations. LVS matches 670 devices and 10 ports, and extraction adds 3,441 fF of wiring. In the extracted macro
 vth couples 0.09 fF in all to switching nets, and vc1 and vc2 1.13 fF each, nearly all of it inside
-the timing cell to the trim lines and the gates of the steering switches. `make macro` is not part
-of `make test`.
+the timing cell to the trim lines and the gates of the steering switches.
 
 | Corner | Untrimmed frequency at code 13, extracted macro (kHz) |
 |---|---|
@@ -142,50 +143,50 @@ of `make test`.
 
 ## Results
 
-The figures below come from the CI run of revision 2a079c2 (`.ci/run` on a clean clone, with an
-empty HOME, on an 8-core machine), at the corner named in each column, and the run of revision
-bc6dd70 gave the same. Its circuits and benches are
-those of revision f375f07, whose CI run gave the same figures. tt is 1.2 V and 27 C, ss_cold is ss,
-1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The trim rows
-run every process corner at 1.2 V and 27 C, as the specification asks.
+The figures below come from the CI run of revision dc1da45 (`.ci/run` on a clean clone, with an
+empty HOME, on an 8-core machine), at the corner named in each column. tt is 1.2 V and 27 C, ss_cold
+is ss, 1.08 V and 0 C with wcs passives, and ff_hot is ff, 1.32 V and 70 C with bcs passives. The
+trim rows run every process corner at 1.2 V and 27 C, as the specification asks.
 
-Two views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), bedro_comparator,
-bedro_mirror, bedro_timing and bedro_bias are their extracted layouts, and bedro_latch and
-bedro_ready are schematics. In the schematic view (`signoff run signoff/bedro.toml -D drawn= -D
-netlist=build/xschem/{cell}.spice`) every leaf is its schematic with its wire estimates. Both views
-keep the 10 fF estimates of the top level. signoff labels every row "met on the schematic" in both
-runs, because bedro_latch is a schematic in both. Every row was met in both views, every planted
-fault was caught, and every configuration ended SIGNOFF PASS. `signoff/pending` holds one row of
-the project's own, the wall time of CI (see CPU time).
+Three views are simulated. In the extracted core (`signoff run signoff/bedro.toml`), the five
+analog leaves are their extracted layouts and bedro_ready is its kit cells, with the 10 fF
+estimates of the top level. In the schematic view (`signoff run signoff/bedro.toml -D drawn= -D
+netlist=build/xschem/{cell}.spice`) every leaf is its schematic with its wire estimates. The
+extracted macro (`signoff run signoff/bedro_macro.toml`) is the whole layout of bedro, top-level
+wiring included, with one row of its own. signoff labels the rows of `signoff/bedro.toml` "met on
+the schematic" in both of its views, because bedro_ready is a schematic of kit cells in both. Every
+row was met in every view, every planted fault was caught, and every configuration ended SIGNOFF
+PASS. `signoff/pending` holds two rows of the project's own, the wall time of CI (see CPU time) and
+the area of the macro.
 
 | Figure (row) | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | +0.65 % | -0.44 % | +0.07 % |
-| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | -0.57 % | -0.47 % | +0.34 % |
+| Error at the best code, trim (trim_accuracy) | ±1 % | extracted core | +0.26 % | -0.88 % | -0.27 % |
+| Error at the best code, trim (trim_accuracy) | ±1 % | schematic | -0.56 % | -0.47 % | +0.36 % |
 | Best trim code, trim (trim_code_margin, own row) | 2 to 29 | extracted core; schematic | 13; 14 | 3; 3 | 28; 28 |
-| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim, own row at ±0.5 %) | ±2 % | extracted core | -0.33 % | -0.27 % | -0.45 % |
-| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim) | ±2 % | schematic | -0.36 % | -0.31 % | -0.46 % |
-| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.07 % | -0.03 % | +0.12 % |
-| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 24.89 % | 25.16 % | 24.52 % |
-| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.29 % | 21.47 % | 21.07 % |
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.98 kHz | 27.59 kHz | 39.89 kHz |
-| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | schematic | 33.07 kHz | 27.67 kHz | 39.99 kHz |
-| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.49 kHz | 13.79 kHz | 19.94 kHz |
-| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 49.96 % | 49.96 % | 49.96 % |
-| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.25 us | 1.49 us | 1.05 us |
+| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim, own row at ±0.5 %) | ±2 % | extracted core | -0.29 % | -0.23 % | -0.41 % |
+| Drift over 0 to 70 C with that code, trim (temperature_drift; temperature_drift_aim) | ±2 % | schematic | -0.36 % | -0.30 % | -0.46 % |
+| Drift over 1.08 to 1.32 V, line (supply_drift) | ±1 % | extracted core | -0.08 % | -0.03 % | +0.13 % |
+| Frequency rise from code 13 to code 0, trim (trim_span_up, own row) | at least 18 % | extracted core | 24.84 % | 25.11 % | 24.47 % |
+| Frequency fall from code 13 to code 31, trim (trim_span_down, own row) | at least 18 % | extracted core | 21.27 % | 21.43 % | 21.04 % |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | extracted core | 32.85 kHz | 27.46 kHz | 39.75 kHz |
+| Untrimmed frequency at code 13, osc (function_typical) | 31.13 to 34.41 kHz | schematic | 33.08 kHz | 27.67 kHz | 39.99 kHz |
+| Divided clock at the load flip-flop, osc (function) | 11.47 to 21.30 kHz | extracted core | 16.43 kHz | 13.73 kHz | 19.87 kHz |
+| Duty cycle, osc (duty_cycle) | 45 to 55 % | extracted core | 49.97 % | 49.97 % | 49.97 % |
+| Comparator, latch and buffer delay td, osc | budget 2 us | extracted core | 1.31 us | 1.57 us | 1.10 us |
 | Rising clk edges of a run, osc (clock_running, own row) | at least 3 | both views | 3 | 3 | 3 |
-| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 33.42 kHz | 27.92 kHz | 40.36 kHz |
-| Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.688 uA | | |
-| Supply current once en has stopped the oscillator, disabled (disabled_current, own row at tt, printed at every corner) | at most 10 nA at tt | extracted core | 6.56 nA | 0.94 nA | 161.3 nA |
-| Shortest clk pulse after en falls near a rising edge of q, share of its q high phase, stop (stop_pulse_share, own row) | at least 0.9 | extracted core | | 0.999994 | |
-| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 265 us | 324 us | 211 us |
-| Rise of ready after the start of the ramp, startup | | extracted core | 235 us | 288 us | 186 us |
+| Frequency after a start with both capacitors above vth, osc at locked=1 (lockup_recovery, own row) | 22.94 to 42.60 kHz | extracted core | 33.28 kHz | 27.79 kHz | 40.21 kHz |
+| Supply current, current (supply_current) | at most 1.2 uA | extracted core | 0.698 uA | | |
+| Supply current once en has stopped the oscillator, disabled (disabled_current, own row at tt, printed at every corner) | at most 10 nA at tt | extracted core | 6.57 nA | 0.94 nA | 162.6 nA |
+| Shortest clk pulse after en falls near a rising edge of q, share of its q high phase, stop (stop_pulse_share, own row) | at least 0.9 | extracted core | | 1.00001 | |
+| First valid clock edge after a 100 us ramp, startup (startup_time) | at most 1000 us | extracted core | 266 us | 325 us | 211 us |
+| Rise of ready after the start of the ramp, startup | | extracted core | 236 us | 288 us | 186 us |
 | Reference settled within 5 %, bias (bias_startup) | at most 300 us | extracted core | 81 us | 67 us | 74 us |
 | Reference current, bias | 50 to 200 % of 100 nA | extracted core | 96.6 nA | 76.7 nA | 128.1 nA |
 | Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | extracted core | 0.76 % | | |
-| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.72 % | | |
-| Model against transistors, worst of five points, model (model_agreement) | ±1 % | extracted core | +0.08 % | +0.08 % | -0.19 % |
-| Model against transistors, worst of five points, model (model_agreement) | ±1 % | schematic | -0.04 % | +0.01 % | -0.15 % |
+| Frequency sigma/mean, 30 samples, mismatch (frequency_sigma) | at most 2 % | schematic | 0.73 % | | |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | extracted core | +0.07 % | +0.08 % | -0.21 % |
+| Model against transistors, worst of five points, model (model_agreement) | ±1 % | schematic | -0.04 % | -0.01 % | -0.15 % |
 | Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | extracted core | 1.50 mV | | |
 | Comparator offset sigma, 30 samples, offset (offset_sigma, stretch) | at most 3 mV | schematic | 2.27 mV | | |
 | Period jitter, estimate from .noise, noise (jitter, stretch) | at most 0.1 % | extracted core | 0.054 % | 0.058 % | 0.049 % |
@@ -197,23 +198,29 @@ the project's own, the wall time of CI (see CPU time).
 | Sigma of ichg/ithr, 30 samples, mirrormc (copy_ratio_sigma, own row of bedro_mirror.toml) | at most 0.65 % | extracted | 0.30 % | | |
 | vc2 against vc1, ramp time at code 13 with the same 100 nA, timing (ramp_match, own row of bedro_timing.toml) | ±0.3 % | extracted | +0.17 % | +0.15 % | +0.23 % |
 | Reference current of the bias cell alone, biasalone (bias_alone_current, own row of bedro_bias.toml) | 60 to 150 nA | extracted | 96.4 nA | 76.7 nA | 127.7 nA |
+| Larger of the delays from r to q and from s to q, latch (latch_alone_delay, own row of bedro_latch.toml) | at most 10 ns | extracted | 2.07 ns | 4.07 ns | 1.17 ns |
+| Untrimmed frequency at code 13, period (macro_frequency, own row of bedro_macro.toml) | 22.94 to 42.60 kHz | extracted macro | 33.35 kHz | 27.91 kHz | 40.28 kHz |
 
 The setup slack of 0 ns is time that the gate latch borrows: the synchronised en reaches it 0.83 ns
 after the falling edge of q opens it, against 15258 ns that it could borrow before it closes. The
 offset sigma of the extracted core is low for its seed: the same bench gives 2.68 and 2.90 mV with
 seeds 2 and 3, and the seed's draws moved when the bias cell gained its dummies (2.44 mV on
-revision 8e80e43). tt lands 0.65 % fast on code 13 in the extracted core and 0.57 % slow on code
-14 in the schematic view, because the schematic carries an estimate of the timing cell's ramp
-wiring rather than its extraction and Cmin is a whole number of plates. The drift over temperature
-is split into its terms in the datasheet. At ff_hot it came from -1.34 % down to -0.45 % once the
-split had found the leakage of the latch's input pull-downs and of the timing switches, both now
-stacks of two devices.
+revision 8e80e43). With the latch extracted, td grew by about 60 ns, mostly from the 1.5 fF of
+wiring that each comparator output now drives inside the latch, and the frequency at code 13 fell
+by 0.4 %. tt lands 0.26 % fast on code 13 in the extracted core and 0.56 % slow on code 14 in the
+schematic view. ss_cold lands 0.88 % slow on code 3 in the extracted core, because it falls between
+codes 2 and 3, whose step is 1.8 % at that end of the trim. The drift over temperature is split
+into its terms in the datasheet. At ff_hot it came from -1.34 % down to -0.45 % once the split had
+found the leakage of the latch's input pull-downs and of the timing switches, both now stacks of two
+devices.
 
 The drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS
 (28 devices and 6 ports for bedro_comparator, 63 and 7 for bedro_mirror, 99 and 14 for
-bedro_timing, 108 and 8 for bedro_bias). Extraction adds 42.6 fF to bedro_comparator, 175.9 fF to bedro_mirror, 1513.8 fF to bedro_timing and
-738.5 fF to bedro_bias of wiring. `make rules` counts zero LU.b and wide-metal
-spacing violations in all four. Each configuration ends SIGNOFF PASS.
+bedro_timing, 108 and 8 for bedro_bias, 34 and 11 for bedro_latch, and 670 and 10 for the macro).
+Extraction adds 42.6 fF to bedro_comparator, 175.9 fF to bedro_mirror, 1513.8 fF to bedro_timing,
+738.5 fF to bedro_bias, 19.9 fF to bedro_latch and 3441.4 fF to the whole macro of wiring. `make
+rules` counts zero LU.b and wide-metal spacing violations in all five leaves and the macro. Each
+configuration ends SIGNOFF PASS.
 
 ## Comparator sizing
 
@@ -294,46 +301,51 @@ turn a passing item into a failing one.
 ## CPU time
 
 The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
-machine with two cores finishes within CI's 120 minutes. On a clean clone of revision b3cb958 with
-an empty HOME on this session's 8-core machine, after `make osc`, it took 144.0 CPU-minutes (8582 s
-of user and 61 s of system time of every process, from `/usr/bin/time .ci/run`) and 21 min 53 s of
+machine with two cores finishes within CI's 120 minutes. On a clean clone of revision dc1da45 with
+an empty HOME on this session's 8-core machine, after `make osc`, it took 150.2 CPU-minutes (8948 s
+of user and 63 s of system time of every process, from `/usr/bin/time .ci/run`) and 26 min 54 s of
 wall time. The CPU budget is met, and the wall time is not (row ci_wall_minutes of `signoff/pending`).
-The run of revision bc6dd70, with the same circuits and the tight step control on every run, took
-204.6 CPU-minutes and 28 min 53 s on the same machine.
+Revision b3cb958, before the latch and the macro were drawn, took 144.0 CPU-minutes and 21 min 53 s,
+and revision bc6dd70, with the tight step control on every run, 204.6 CPU-minutes and 28 min 53 s on
+the same machine.
 
 Most of a whole-circuit run is spent in steps of a few picoseconds across the edges of the latch,
 the start-up logic and the load flip-flop. Every whole-circuit deck is therefore run first with a
 looser step control (reltol=3e-5, trtol=7, 1e15 ohm node shunts), which takes about half the time
 points, and run again with its own reltol=1e-5 and trtol=1 when ngspice stops with 'timestep too
-small', as a few runs in a hundred do (`benches/trim.py`, `benches/whole.py`). The two settings
-agree within 0.03 % on every figure checked (`doc/failures/ci-cost-drawn-core.md`).
+small' (`benches/trim.py`, `benches/whole.py`). The two settings agree within 0.03 % on every
+figure checked (`doc/failures/ci-cost-drawn-core.md`). The looser setting fails when a long step
+runs into a latch flip, and it does so more often with the latch extracted, whose internal nodes
+carry less capacitance than the schematic's 2 fF estimates: 21 runs of the extracted core, its
+planted faults included, fell back in the run of dc1da45, against 2 in the schematic view, and the
+first attempts of those 23 runs cost 17 minutes.
 
 Every bench runs one ngspice process at a time, and each view of `signoff/bedro.toml` has half of the
 cores, so no more ngspice runs than cores go at once. The table gives the minutes of ngspice runs of
-each bench in the run of b3cb958, from the times of the files in its run folders, first attempts
-that fell back included. Another job shared the machine for part of that run, so the times of the
-table add up to more than the measured CPU time.
+each bench in the run of dc1da45, from the times of the files in its run folders, first attempts
+that fell back included.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Extracted core | Schematic view |
 |---|---|---|---|---|---|---|
-| startup, 9.5 periods after the first clk edge | 3 | 3.6 | 11.3 | 3.7 | 18.6 | 17.6 |
-| mismatch, one period, 30 samples | 30 | 12.8 | | | 12.8 | 11.6 |
-| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.1 | 3.3 | 3.8 | 10.2 | 8.1 |
-| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 17 | 2.4 | 2.9 | 2.8 | 8.1 | 8.0 |
-| line, code 13, the search, 1.08 V and 1.32 V | 12 | 1.5 | 2.3 | 2.6 | 6.4 | 5.9 |
-| osc, three rising edges, locked=0 and locked=1 | 6 | 1.4 | 1.4 | 1.4 | 4.2 | 4.1 |
-| disabled | 3 | 1.3 | 1.3 | 1.1 | 3.8 | 4.3 |
-| stop, four runs | 4 | | 3.5 | | 3.5 | 3.4 |
-| offset, 30 samples | 30 | 1.9 | | | 1.9 | 1.8 |
-| bias, noise, gain | 9 | 0.4 | 0.5 | 0.4 | 1.3 | 1.1 |
-| current, one period | 1 | 0.5 | | | 0.5 | 0.4 |
-| total of the benches | | | | | 71.3 | 66.3 |
+| startup, 9.5 periods after the first clk edge | 3 | 7.3 | 9.4 | 8.8 | 25.6 | 9.1 |
+| mismatch, one period, 30 samples | 30 | 15.2 | | | 15.2 | 11.7 |
+| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.7 | 3.9 | 3.0 | 10.6 | 8.1 |
+| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 18 | 3.1 | 3.6 | 2.7 | 9.4 | 7.4 |
+| osc, three rising edges, locked=0 and locked=1 | 6 | 1.3 | 4.1 | 1.3 | 6.7 | 3.4 |
+| line, code 13, the search, 1.08 V and 1.32 V | 13 | 1.2 | 2.1 | 1.9 | 5.1 | 5.1 |
+| stop, four runs | 4 | | 3.4 | | 3.4 | 2.1 |
+| disabled | 3 | 0.7 | 0.8 | 0.7 | 2.2 | 2.1 |
+| offset, 30 samples | 30 | 1.7 | | | 1.7 | 1.8 |
+| bias, noise, gain | 9 | 0.4 | 0.4 | 0.4 | 1.2 | 1.1 |
+| current, one period | 1 | 0.4 | | | 0.4 | 0.4 |
+| total of the benches | | | | | 81.5 | 52.4 |
 
-The start-up run at ss_cold is the longest, because its first attempt stopped after 284 s and the
-run with the tight setting took 395 s more. The disabled bench ran with the tight setting alone in
-that run and has taken the looser one first since. The rest of the CPU time is `make osc` at the
-start of the run, the build, the unit tests, the own rule check, the four planted faults of each
-view and the configurations of the drawn cells, which run side by side.
+The extracted core's start-up runs are the longest, because all three fell back: at ss_cold the
+first attempt stopped after 218 s and the run with the tight setting took 347 s more. The rest of
+the CPU time, about 16 minutes, is `make osc` at the start of the run, the build, the unit tests,
+the own rule check, the four planted faults of each view and the configurations of the five drawn
+cells and of the macro, which run side by side on one core each. The macro's DRC (111 s) and its
+three one-period runs (152 s) are the longest of those.
 
 ## Runs outside CI
 
