@@ -92,8 +92,10 @@ clean:
 JOBS ?= $(shell nproc)
 # the schematic view: every leaf as its schematic with its wire estimates
 SCHEMATIC_VIEW := -D drawn= -D 'netlist=build/xschem/{cell}.spice'
-# each of the two views of bedro.toml, run side by side, takes half of the cores
-VIEW_JOBS := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+# the two views of bedro.toml run side by side, the extracted core on five eighths of the cores,
+# because its runs fall back to the tight step control more often
+EXTRACTED_JOBS := $(shell echo $$(( ($(JOBS) * 5 + 4) / 8 )))
+SCHEMATIC_JOBS := $(shell echo $$(( $(JOBS) - $(EXTRACTED_JOBS) > 0 ? $(JOBS) - $(EXTRACTED_JOBS) : 1 )))
 
 .PHONY: gmid osc unit coefficients
 gmid:
@@ -107,8 +109,8 @@ unit:
 	python3 -m pytest -q tests
 
 # drawn blocks and the macro side by side on a sixth of the cores each, then the whole oscillator on
-# their extracted netlists and on the schematics side by side, each on half of the cores, so that no
-# more ngspice runs than cores go at once
+# their extracted netlists and on the schematics side by side, so that no more ngspice runs than
+# cores go at once
 DRAWN_JOBS := $(shell echo $$(( $(JOBS) / 6 > 0 ? $(JOBS) / 6 : 1 )))
 
 test: netlists layout gmid rules unit macro
@@ -118,8 +120,8 @@ test: netlists layout gmid rules unit macro
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for cell in $(LAYOUTS) bedro_macro; do cat build/signoff_$$cell.log; done; \
 	test $$status -eq 0
-	signoff run signoff/bedro.toml -j $(VIEW_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
-	signoff run signoff/bedro.toml $(SCHEMATIC_VIEW) -j $(VIEW_JOBS) --out build/signoff/bedro_schematic \
+	signoff run signoff/bedro.toml -j $(EXTRACTED_JOBS) > build/signoff_extracted.log 2>&1 & extracted=$$!; \
+	signoff run signoff/bedro.toml $(SCHEMATIC_VIEW) -j $(SCHEMATIC_JOBS) --out build/signoff/bedro_schematic \
 		> build/signoff_schematic.log 2>&1; schematic=$$?; \
 	wait $$extracted; extracted=$$?; \
 	cat build/signoff_extracted.log build/signoff_schematic.log; \

@@ -53,11 +53,13 @@ def bench_body(code):
     return body
 
 
-# Looser step control for a first attempt takes about half the time points of the decks' own
-# settings (reltol=1e-5, trtol=1), but it stops a few runs in a hundred with 'timestep too small', so
-# such a run is made again with the deck's own settings. The 1e15 ohm shunts give every node a DC
-# path, the models' noise nodes too, without which one mismatch sample at ss_cold has no operating point.
-FAST_STEPS = ".option reltol=3e-5 trtol=7 rshunt=1e15"
+# Looser step controls are tried first, because they take about half and three quarters of the time
+# points of the decks' own settings (reltol=1e-5, trtol=1). Each stops some runs with 'timestep too
+# small' when a long step runs into a latch flip, so such a run is made again with the next one, and
+# last with the deck's own. The 1e15 ohm shunts give every node a DC path, the models' noise nodes
+# too, without which one mismatch sample at ss_cold has no operating point.
+LOOSER_STEPS = (("fast", ".option reltol=3e-5 trtol=7 rshunt=1e15"),
+                ("medium", ".option trtol=7 rshunt=1e15"))
 SOLVER_FAILURES = ("Timestep too small", "Transient solution failed")
 
 
@@ -76,18 +78,20 @@ def ngspice(folder, title, temp, vdd, body, cells, log_name):
 
 def run_deck(name, title, temp, vdd, body, cells=None):
     """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
-    it, with FAST_STEPS first and with the deck's own step control when the solver stops; returns
-    the folder and the exit status of ngspice. cells replaces signoff's netlist of the cells."""
+    it, with each of LOOSER_STEPS in turn and with the deck's own step control when they all stop
+    the solver; returns the folder and the exit status of ngspice. cells replaces signoff's netlist
+    of the cells."""
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     if body.count("\n.control") != 1:
         raise MeasurementError(f"the deck of {name} has no single control section")
-    fast = body.replace("\n.control", f"\n{FAST_STEPS}\n.control")
-    status, stopped = ngspice(folder, title, temp, vdd, fast, cells, "fast.log")
-    if status or stopped:
-        status, _ = ngspice(folder, title, temp, vdd, body, cells, "run.log")
-    else:
-        os.replace(os.path.join(folder, "fast.log"), os.path.join(folder, "run.log"))
+    for label, option in LOOSER_STEPS:
+        looser = body.replace("\n.control", f"\n{option}\n.control")
+        status, stopped = ngspice(folder, title, temp, vdd, looser, cells, f"{label}.log")
+        if not status and not stopped:
+            os.replace(os.path.join(folder, f"{label}.log"), os.path.join(folder, "run.log"))
+            return folder, status
+    status, _ = ngspice(folder, title, temp, vdd, body, cells, "run.log")
     return folder, status
 
 

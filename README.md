@@ -320,8 +320,9 @@ carry less capacitance than the schematic's 2 fF estimates: 21 runs of the extra
 planted faults included, fell back in the run of dc1da45, against 2 in the schematic view, and the
 first attempts of those 23 runs cost 17 minutes.
 
-Every bench runs one ngspice process at a time, and each view of `signoff/bedro.toml` has half of the
-cores, so no more ngspice runs than cores go at once. The table gives the minutes of ngspice runs of
+Every bench runs one ngspice process at a time, and the two views of `signoff/bedro.toml` share the
+cores, five eighths for the extracted core and the rest for the schematic view, so no more ngspice
+runs than cores go at once. The table gives the minutes of ngspice runs of
 each bench in the run of dc1da45, from the times of the files in its run folders, first attempts
 that fell back included.
 
