@@ -57,9 +57,10 @@ if (last < 0.999 * run_stop) & (last_rise > 0)
   resume
 end
 
-* 1 us more, for the divided clock behind the last edge
+* 1 us more behind a last rising edge, for the divided clock, and 20 ns behind a falling one, which
+* the divided clock does not follow
 let last = time[length(time) - 1]
-let finish = last + 1u
+let finish = last + 20n + 980n * last_rise
 delete all
 stop when time > $&finish
 if last < 0.999 * run_stop
