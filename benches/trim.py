@@ -76,16 +76,16 @@ def ngspice(folder, title, temp, vdd, body, cells, log_name):
     return status.returncode, stopped
 
 
-def run_deck(name, title, temp, vdd, body, cells=None, first=0):
+def run_deck(name, title, temp, vdd, body, cells=None):
     """Writes a deck of the cells at this supply and temperature into a folder of its own and runs
-    it, with each of LOOSER_STEPS from the first in turn and with the deck's own step control when
-    they all stop the solver; returns the folder and the exit status of ngspice. cells replaces
-    signoff's netlist of the cells."""
+    it, with each of LOOSER_STEPS in turn and with the deck's own step control when they all stop
+    the solver; returns the folder and the exit status of ngspice. cells replaces signoff's netlist
+    of the cells."""
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     if body.count("\n.control") != 1:
         raise MeasurementError(f"the deck of {name} has no single control section")
-    for label, option in LOOSER_STEPS[first:]:
+    for label, option in LOOSER_STEPS:
         looser = body.replace("\n.control", f"\n{option}\n.control")
         status, stopped = ngspice(folder, title, temp, vdd, looser, cells, f"{label}.log")
         if not status and not stopped:

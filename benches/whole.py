@@ -27,8 +27,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--post", help="measurement module and its options, run in the run's folder")
-    parser.add_argument("--first", type=int, default=0,
-                        help="index of the first of the looser step controls to try (benches/trim.py)")
     options = parser.parse_args()
 
     title, body = project_text(options.deck).split("\n", 1)
@@ -43,7 +41,7 @@ def main():
         body = body.replace("\n.control", "\n" + "\n".join(overrides) + "\n.control", 1)
 
     temp, vdd = os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_VDD"]
-    folder, status = run_deck("run", f"{title}, {temp} C, {vdd} V", temp, vdd, body, first=options.first)
+    folder, status = run_deck("run", f"{title}, {temp} C, {vdd} V", temp, vdd, body)
     if status:
         raise MeasurementError(f"ngspice failed, see {folder}/run.log")
 

@@ -38,5 +38,3 @@ The looser runs agree with the tight ones. At tt on the extracted core, the supp
 The clean-clone run of revision b3cb958 (empty HOME, after `make osc`, `/usr/bin/time .ci/run`) passed every configuration in 144.0 CPU-minutes (8582 s of user and 61 s of system time) and 21 min 53 s. Eight runs fell back to the tight setting: the start-up runs at ss_cold in both views and at ff_hot in the schematic view, the stop run 2 ns after the edge at ss_cold in both views, the model's code 31 transistor run at ff_hot, mismatch sample 13 at tt and the line run at code 28 and 1.08 V at ff_hot. Their first attempts cost 9.3 CPU-minutes, 5.6 of them in the start-up runs. The wall time stays above 20 minutes, because the longest start-up run with its fallback takes about 11 minutes on one core of the four that each view has.
 
 With the latch drawn and extracted (revision dc1da45), the looser setting fell back far more often in the extracted core: 21 runs there, its planted faults included, against 2 in the schematic view, among them all three start-up runs and 7 of the 30 mismatch samples. In the mismatch samples that were traced, the last steps before the failure were 5 to 20 ns long and the last accepted one carried the whole falling edge of clk and the load flip-flop's clock nodes, so the looser step control runs into a latch flip with too long a step. The schematic latch has a 2 fF estimate on every internal net, which slows its edges enough for the step control to see them coming. The same seven samples made again with reltol=1e-5 and trtol=7 fell back once, and with 1e-18 F on every node (cshunt) twice. The clean-clone run of dc1da45 took 150.2 CPU-minutes and 26 min 54 s, 17 CPU-minutes of it in the first attempts of the 23 runs that fell back.
-
-Two shorter period runs were tried on revision fa81ca9. Ending the period decks 20 ns after their last falling clk edge in place of 1 us, since the divided clock follows only rising edges, cut their time points by 5 % and left every figure of the current and mismatch benches unchanged to the last printed digit, so it was kept. Starting c1 at 0.2 V in place of 0.1 V, which halves the ramp before the first edge, moved the frequency of mismatch sample 1 by +0.04 %, so it was not kept: vth settles through R2 and its 2 pF with a time constant of about 6 us, and the shorter first ramp leaves it less settled at the edges that are measured.
