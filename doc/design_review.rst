@@ -245,10 +245,11 @@ test or run that covers it.
        30 min 20 s on 8 cores of a machine that runs the same decks about 1.9 times slower. Looser
        step control alone stopped runs of the stop, start-up and mismatch benches, so every
        whole-circuit run now takes it first and runs again with the tight one when the solver
-       stops. The CI run of revision b3cb958 on that machine took 144.0 CPU-minutes and 21 min 53 s,
-       so the CPU bar is met and the wall-time bar is not, listed in ``signoff/pending`` (row
-       ci_wall_minutes) (``doc/failures/ci-cost-drawn-core.md``). The README gives the minutes of
-       each bench.
+       stops. The CI run of revision b3cb958 on that machine took 144.0 CPU-minutes and 21 min 53 s.
+       With the latch and the macro drawn, four runs took 150 to 173 CPU-minutes and about 26
+       minutes, so neither bar is held reliably, listed in ``signoff/pending`` (rows ci_cpu_minutes
+       and ci_wall_minutes, ``doc/failures/ci-cost-drawn-core.md``). The README gives the minutes
+       of each bench.
    * - P2
      - The precision core could not be drawn as planned. R2 is six strips of 980 um and R1 four of
        350 um, C1 and C2 are single plates whose split into units changes their area and perimeter

@@ -156,8 +156,8 @@ extracted macro (`signoff run signoff/bedro_macro.toml`) is the whole layout of 
 wiring included, with one row of its own. signoff labels the rows of `signoff/bedro.toml` "met on
 the schematic" in both of its views, because bedro_ready is a schematic of kit cells in both. Every
 row was met in every view, every planted fault was caught, and every configuration ended SIGNOFF
-PASS. `signoff/pending` holds two rows of the project's own, the wall time of CI (see CPU time) and
-the area of the macro.
+PASS. `signoff/pending` holds three rows of the project's own, the CPU and wall time of CI (see CPU
+time) and the area of the macro.
 
 | Figure (row) | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -301,13 +301,15 @@ turn a passing item into a failing one.
 ## CPU time
 
 The whole of `.ci/run` must stay within 160 CPU-minutes and 20 minutes on 8 cores, so that a
-machine with two cores finishes within CI's 120 minutes. On a clean clone of revision dc1da45 with
-an empty HOME on this session's 8-core machine, after `make osc`, it took 150.2 CPU-minutes (8948 s
-of user and 63 s of system time of every process, from `/usr/bin/time .ci/run`) and 26 min 54 s of
-wall time. The CPU budget is met, and the wall time is not (row ci_wall_minutes of `signoff/pending`).
-Revision b3cb958, before the latch and the macro were drawn, took 144.0 CPU-minutes and 21 min 53 s,
-and revision bc6dd70, with the tight step control on every run, 204.6 CPU-minutes and 28 min 53 s on
-the same machine.
+machine with two cores finishes within CI's 120 minutes. Neither bar is held reliably on this
+session's 8-core machine, and `signoff/pending` lists both (rows ci_cpu_minutes and
+ci_wall_minutes). Clean-clone runs with an empty HOME, after `make osc`, measured with `/usr/bin/time
+.ci/run`, took 150.2 CPU-minutes and 26 min 54 s on revision dc1da45, and 161.7 CPU-minutes and
+25 min 57 s on revision d445619, whose code is the landed one. The same runs take up to a fifth
+longer from one clean-clone run to the next, and four runs of nearly the same code took 150 to 173
+CPU-minutes (`doc/failures/ci-cost-drawn-core.md`). Revision b3cb958, before the latch and the macro
+were drawn, took 144.0 CPU-minutes, and revision bc6dd70, with the tight step control on every run,
+204.6 CPU-minutes.
 
 Most of a whole-circuit run is spent in steps of a few picoseconds across the edges of the latch,
 the start-up logic and the load flip-flop. Every whole-circuit deck is therefore run first with a
@@ -317,36 +319,37 @@ small' (`benches/trim.py`, `benches/whole.py`). The two settings agree within 0.
 figure checked (`doc/failures/ci-cost-drawn-core.md`). The looser setting fails when a long step
 runs into a latch flip, and it does so more often with the latch extracted, whose internal nodes
 carry less capacitance than the schematic's 2 fF estimates: 21 runs of the extracted core, its
-planted faults included, fell back in the run of dc1da45, against 2 in the schematic view, and the
-first attempts of those 23 runs cost 17 minutes.
+planted faults included, fell back in the run of d445619, against 2 in the schematic view, and the
+first attempts of those 23 runs cost 24.5 minutes. A second looser setting (reltol=1e-5, trtol=7) is
+tried before the tight one, and the period decks end 20 ns after their last falling clk edge.
 
 Every bench runs one ngspice process at a time, and the two views of `signoff/bedro.toml` share the
 cores, five eighths for the extracted core and the rest for the schematic view, so no more ngspice
 runs than cores go at once. The table gives the minutes of ngspice runs of
-each bench in the run of dc1da45, from the times of the files in its run folders, first attempts
+each bench in the run of d445619, from the times of the files in its run folders, first attempts
 that fell back included.
 
-| Bench | Runs | tt | ss_cold | ff_hot | Extracted core | Schematic view |
-|---|---|---|---|---|---|---|
-| startup, 9.5 periods after the first clk edge | 3 | 7.3 | 9.4 | 8.8 | 25.6 | 9.1 |
-| mismatch, one period, 30 samples | 30 | 15.2 | | | 15.2 | 11.7 |
-| model, five transistor runs of one period and 15 block runs a corner | 60 | 3.7 | 3.9 | 3.0 | 10.6 | 8.1 |
-| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 18 | 3.1 | 3.6 | 2.7 | 9.4 | 7.4 |
-| osc, three rising edges, locked=0 and locked=1 | 6 | 1.3 | 4.1 | 1.3 | 6.7 | 3.4 |
-| line, code 13, the search, 1.08 V and 1.32 V | 13 | 1.2 | 2.1 | 1.9 | 5.1 | 5.1 |
-| stop, four runs | 4 | | 3.4 | | 3.4 | 2.1 |
-| disabled | 3 | 0.7 | 0.8 | 0.7 | 2.2 | 2.1 |
-| offset, 30 samples | 30 | 1.7 | | | 1.7 | 1.8 |
-| bias, noise, gain | 9 | 0.4 | 0.4 | 0.4 | 1.2 | 1.1 |
-| current, one period | 1 | 0.4 | | | 0.4 | 0.4 |
-| total of the benches | | | | | 81.5 | 52.4 |
+| Bench | Runs | Extracted core | Schematic view |
+|---|---|---|---|
+| startup, 9.5 periods after the first clk edge | 3 | 26.5 | 8.9 |
+| mismatch, one period, 30 samples | 30 | 16.5 | 11.6 |
+| model, five transistor runs of one period and 15 block runs a corner | 60 | 10.9 | 9.1 |
+| trim, codes 0, 13 and 31, the search, 0 C and 70 C | 18 | 9.5 | 7.7 |
+| osc, three rising edges, locked=0 and locked=1 | 6 | 6.8 | 3.8 |
+| line, code 13, the search, 1.08 V and 1.32 V | 13 | 5.8 | 5.4 |
+| stop, four runs | 4 | 3.4 | 2.6 |
+| disabled | 3 | 2.8 | 2.8 |
+| offset, 30 samples | 30 | 2.3 | 2.1 |
+| bias, noise, gain | 9 | 1.5 | 1.3 |
+| current, one period | 1 | 0.5 | 0.3 |
+| total of the benches | | 86.5 | 55.6 |
 
 The extracted core's start-up runs are the longest, because all three fell back: at ss_cold the
-first attempt stopped after 218 s and the run with the tight setting took 347 s more. The rest of
-the CPU time, about 16 minutes, is `make osc` at the start of the run, the build, the unit tests,
+first two attempts stopped after 227 s and 217 s before the run with the tight setting. The rest of
+the CPU time, about 20 minutes, is `make osc` at the start of the run, the build, the unit tests,
 the own rule check, the four planted faults of each view and the configurations of the five drawn
-cells and of the macro, which run side by side on one core each. The macro's DRC (111 s) and its
-three one-period runs (152 s) are the longest of those.
+cells and of the macro, which run side by side on one core each. The macro's DRC and its three
+one-period runs are the longest of those.
 
 ## Runs outside CI
 

@@ -38,3 +38,19 @@ The looser runs agree with the tight ones. At tt on the extracted core, the supp
 The clean-clone run of revision b3cb958 (empty HOME, after `make osc`, `/usr/bin/time .ci/run`) passed every configuration in 144.0 CPU-minutes (8582 s of user and 61 s of system time) and 21 min 53 s. Eight runs fell back to the tight setting: the start-up runs at ss_cold in both views and at ff_hot in the schematic view, the stop run 2 ns after the edge at ss_cold in both views, the model's code 31 transistor run at ff_hot, mismatch sample 13 at tt and the line run at code 28 and 1.08 V at ff_hot. Their first attempts cost 9.3 CPU-minutes, 5.6 of them in the start-up runs. The wall time stays above 20 minutes, because the longest start-up run with its fallback takes about 11 minutes on one core of the four that each view has.
 
 With the latch drawn and extracted (revision dc1da45), the looser setting fell back far more often in the extracted core: 21 runs there, its planted faults included, against 2 in the schematic view, among them all three start-up runs and 7 of the 30 mismatch samples. In the mismatch samples that were traced, the last steps before the failure were 5 to 20 ns long and the last accepted one carried the whole falling edge of clk and the load flip-flop's clock nodes, so the looser step control runs into a latch flip with too long a step. The schematic latch has a 2 fF estimate on every internal net, which slows its edges enough for the step control to see them coming. The same seven samples made again with reltol=1e-5 and trtol=7 fell back once, and with 1e-18 F on every node (cshunt) twice. The clean-clone run of dc1da45 took 150.2 CPU-minutes and 26 min 54 s, 17 CPU-minutes of it in the first attempts of the 23 runs that fell back.
+
+Revision fa81ca9 added the second looser setting (reltol=1e-5, trtol=7), tried before the tight one, and gave the extracted core five eighths of the cores. Two shorter period runs were tried after it. Ending the period decks 20 ns after their last falling clk edge in place of 1 us, since the divided clock follows only rising edges, cut their time points by 5 % and left every figure of the current and mismatch benches unchanged to the last printed digit, so it was kept (revision d445619). Starting c1 at 0.2 V in place of 0.1 V, which halves the ramp before the first edge, moved the frequency of mismatch sample 1 by +0.04 %, so it was not kept: vth settles through R2 and its 2 pF with a time constant of about 6 us, and the shorter first ramp leaves it less settled at the edges that are measured. Starting the start-up runs with the second setting (revision 1ad31b0), because the first had stopped every start-up run of the extracted core, saved 4.2 minutes there but cost 5.6 more in the schematic view, where the first setting had held, so it was reverted.
+
+## Result
+
+The budget is not held reliably on this machine. Clean-clone runs of `.ci/run` (empty HOME, after `make osc`):
+
+| Revision | CPU-minutes | Wall time | Runs that fell back | Their first attempts |
+|---|---|---|---|---|
+| b3cb958, latch a schematic | 144.0 | 21 min 53 s | 8 | 9.3 CPU-minutes |
+| dc1da45, latch and macro drawn | 150.2 | 26 min 54 s | 23 | 17.2 CPU-minutes |
+| fa81ca9, second looser setting | 173.3 | 27 min 0 s | 23 | 26.3 CPU-minutes |
+| d445619, shorter period runs | 161.7 | 25 min 57 s | 23 | 24.5 CPU-minutes |
+| 1ad31b0, start-up from the second setting (reverted) | 171.6 | 27 min 17 s | 21 | 19.4 CPU-minutes |
+
+The same runs take up to a fifth longer from one clean-clone run to the next: the offset bench, which never falls back, took 1.7, 2.5, 2.3 and 2.3 minutes in the extracted core of the last four runs. The fallbacks are the same in every run, and most of them are in the extracted core. The landed code is that of d445619.
