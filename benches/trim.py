@@ -91,8 +91,9 @@ def run_deck(name, title, temp, vdd, body, cells=None):
         if not status and not stopped:
             os.replace(os.path.join(folder, f"{label}.log"), os.path.join(folder, "run.log"))
             return folder, status
-    status, _ = ngspice(folder, title, temp, vdd, body, cells, "run.log")
-    return folder, status
+    # a solver stop with the deck's own settings fails the run even when ngspice exits 0
+    status, stopped = ngspice(folder, title, temp, vdd, body, cells, "run.log")
+    return folder, status or int(stopped)
 
 
 def frequency(name, code, temp, vdd, cells=None):

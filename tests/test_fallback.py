@@ -78,6 +78,11 @@ class Fallback(Folder):
         _, status = self.run_deck()
         self.assertNotEqual(status, 0)
 
+    def test_stop_with_deck_settings_fails(self):
+        self.environment["LOOSE"] = "."
+        _, status = self.run_deck()
+        self.assertNotEqual(status, 0)
+
     def test_deck_without_control_section_fails(self):
         with mock.patch.dict(os.environ, self.environment):
             with self.assertRaises(trim.MeasurementError):
