@@ -135,7 +135,7 @@ configurations. LVS matches 670 devices and 10 ports, and extraction adds 3,441 
 vth couples 0.09 fF in all to switching nets, and vc1 and vc2 1.13 fF each, nearly all of it inside
 the timing cell to the trim lines and the gates of the steering switches.
 
-| Corner | Untrimmed frequency at code 13, extracted macro (kHz) |
+| Corner | Untrimmed frequency at code 13, extracted macro, CI run of dc1da45 (kHz) |
 |---|---|
 | tt | 33.35 |
 | ss_cold | 27.91 |
