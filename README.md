@@ -305,8 +305,9 @@ machine with two cores finishes within CI's 120 minutes. Neither bar is held rel
 session's 8-core machine, and `signoff/pending` lists both (rows ci_cpu_minutes and
 ci_wall_minutes). Clean-clone runs with an empty HOME, after `make osc`, measured with `/usr/bin/time
 .ci/run`, took 150.2 CPU-minutes and 26 min 54 s on revision dc1da45, and 161.7 CPU-minutes and
-25 min 57 s on revision d445619, whose code is the landed one. The same runs take up to a fifth
-longer from one clean-clone run to the next, and four runs of nearly the same code took 150 to 173
+25 min 57 s on revision d445619. The last run, on revision 7663292, took 163.1 CPU-minutes and
+25 min 48 s. The same runs take up to a fifth
+longer from one clean-clone run to the next, and five runs of nearly the same code took 150 to 173
 CPU-minutes (`doc/failures/ci-cost-drawn-core.md`). Revision b3cb958, before the latch and the macro
 were drawn, took 144.0 CPU-minutes, and revision bc6dd70, with the tight step control on every run,
 204.6 CPU-minutes.

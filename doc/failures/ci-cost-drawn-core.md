@@ -52,5 +52,6 @@ The budget is not held reliably on this machine. Clean-clone runs of `.ci/run` (
 | fa81ca9, second looser setting | 173.3 | 27 min 0 s | 23 | 26.3 CPU-minutes |
 | d445619, shorter period runs | 161.7 | 25 min 57 s | 23 | 24.5 CPU-minutes |
 | 1ad31b0, start-up from the second setting (reverted) | 171.6 | 27 min 17 s | 21 | 19.4 CPU-minutes |
+| 7663292, the code of d445619 with a solver stop of the tight setting failing the run | 163.1 | 25 min 48 s | | |
 
-The same runs take up to a fifth longer from one clean-clone run to the next: the offset bench, which never falls back, took 1.7, 2.5, 2.3 and 2.3 minutes in the extracted core of the last four runs. The fallbacks are the same in every run, and most of them are in the extracted core. The landed code is that of d445619.
+The same runs take up to a fifth longer from one clean-clone run to the next: the offset bench, which never falls back, took 1.7, 2.5, 2.3 and 2.3 minutes in the extracted core of the last four runs. The fallbacks are the same in every run, and most of them are in the extracted core. The last run, of revision 7663292, is the landed code.
